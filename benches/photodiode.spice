@@ -1,0 +1,30 @@
+* =============================================================================
+* photodiode.spice  Bench model of the 650 nm photodiode
+* =============================================================================
+* Drift pole after "Fast optoelectronic ICs for visible light in CMOS
+* technology", section 3.6 (p-diffusion/n-well diode), diffusion pole after
+* its measured first pole in section 3.6 and the model of section 3.3.2.
+* Node light takes 1 V for 1 uA of photocurrent.
+
+.subckt photodiode k a light diffusion=0.3
+
+* junction, dark current, shunt
+cj      k a      0.5p
+id      k a      100p
+rshunt  k a      10g
+
+* drift path, 2 GHz
+rdrift  light nd 1k
+cdrift  nd 0     {1/(2*pi*2e9*1k)}
+gdrift  k a nd 0 {(1-diffusion)*1u}
+
+* diffusion path, 5 MHz
+rdiff   light nf 1k
+cdiff   nf 0     {1/(2*pi*5e6*1k)}
+gdiff   k a nf 0 {diffusion*1u}
+
+* wire loads
+cwk     k 0      20f
+cwa     a 0      20f
+
+.ends photodiode

@@ -15,12 +15,12 @@ rshunt  k a      10g
 
 * drift path, 2 GHz
 rdrift  light nd 1k
-cdrift  nd 0     {1/(2*pi*2e9*1k)}
+cdrift  nd 0     {1/(2*3.14159265*2e9*1e3)}
 gdrift  k a nd 0 {(1-diffusion)*1u}
 
 * diffusion path, 5 MHz
 rdiff   light nf 1k
-cdiff   nf 0     {1/(2*pi*5e6*1k)}
+cdiff   nf 0     {1/(2*3.14159265*5e6*1e3)}
 gdiff   k a nf 0 {diffusion*1u}
 
 * wire loads

@@ -7,15 +7,15 @@ E {}
 T {bias  bench-current mirrors, replica amplifiers and anode level} -160 -260 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 -30 0 1 {name=lMB0_d sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 0 0 0 {name=lMB0_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -30 0 1 {name=lMB0_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=lMB0_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=lMB0_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=lMB0_b sig_type=std_logic lab=vss}
 T {bench-current diode, 1/20 of M3} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 1 {name=lMN1_d sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 200 0 0 {name=lMN1_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 200 0 0 {name=lMN1_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=lMN1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=lMN1_b sig_type=std_logic lab=vss}
 T {10 uA into the PMOS diode} 30 240 0 0 0.2 0.2 {}
@@ -71,7 +71,7 @@ T {cascode bias diode, narrow for Vsd of M1 near saturation} 250 440 0 0 0.2 0.2
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 600 0 0 {name=MNC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 570 0 1 {name=lMNC_d sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 200 600 0 0 {name=lMNC_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 200 600 0 0 {name=lMNC_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 240 630 0 1 {name=lMNC_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 600 0 1 {name=lMNC_b sig_type=std_logic lab=vss}
 T {10 uA into the cascode diode} 250 640 0 0 0.2 0.2 {}
@@ -92,7 +92,7 @@ T {half-scale replica of M2} 250 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3R l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 -30 0 1 {name=lM3R_d sig_type=std_logic lab=ref}
-C {lab_pin.sym} 420 0 0 0 {name=lM3R_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 0 0 0 {name=lM3R_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 30 0 1 {name=lM3R_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 1 {name=lM3R_b sig_type=std_logic lab=vss}
 T {half-scale replica of M3} 470 40 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ T {second replica cascode} 470 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=M3S l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 570 0 1 {name=lM3S_d sig_type=std_logic lab=ref2}
-C {lab_pin.sym} 420 600 0 0 {name=lM3S_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 600 0 0 {name=lM3S_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 630 0 1 {name=lM3S_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 600 0 1 {name=lM3S_b sig_type=std_logic lab=vss}
 T {second replica load} 470 640 0 0 0.2 0.2 {}
@@ -129,14 +129,22 @@ C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CG model=cap_cmim w=40u l=40u m=1 spi
 C {lab_pin.sym} 660 -30 0 0 {name=lCG_c0 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 660 30 0 0 {name=lCG_c1 sig_type=std_logic lab=vss}
 T {VGB decoupling 2.4 pF, keeps G still in hold} 690 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 170 0 0 {name=lCW1_c0 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 660 230 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {REF wire} 690 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 370 0 0 {name=lCW2_c0 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 660 430 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
-T {VGB wire to the follower} 690 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 200 0 0 {name=RN w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 170 0 0 {name=lRN_p sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 660 230 0 0 {name=lRN_m sig_type=std_logic lab=vbn}
+T {VBN filter, about 21 kOhm} 690 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 400 0 0 {name=CN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 660 370 0 0 {name=lCN_c0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 430 0 0 {name=lCN_c1 sig_type=std_logic lab=vss}
+T {VBN filter, 0.34 pF, corner near 22 MHz} 690 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 600 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 660 570 0 0 {name=lCW1_c0 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 660 630 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
+T {REF wire} 690 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 800 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 660 770 0 0 {name=lCW2_c0 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 660 830 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
+T {VGB wire to the follower} 690 840 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=ibias}

@@ -13,7 +13,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=6.5u l=6.5u m=1 s
 C {lab_pin.sym} 0 170 0 0 {name=lCH_c0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=lCH_c1 sig_type=std_logic lab=out}
 T {Cf_h about 64 fF, flat response with the bootstrap on} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RL w=1u l=11.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RL w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=lRL_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 430 0 0 {name=lRL_m sig_type=std_logic lab=br}
 T {low branch, 25k in parallel gives 2.5k plus 1/gm1} 30 440 0 0 0.2 0.2 {}

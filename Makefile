@@ -1,14 +1,34 @@
 # =============================================================================
-# Makefile  Netlists, tests and sign-off of coolbeam-frontend
+# Makefile  Netlists, benches, tests and sign-off of coolbeam-frontend
 # =============================================================================
 
-CELLS   := amplifier follower feedback bias
-XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS = $(CELLS:%=build/cells/%.spice)
+CELLS    := amplifier follower feedback bias
+CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+BENCHES  := chain ac_high ac_low ac_high_noboot loop_high loop_low loop_ref \
+            noise_high thd_high offset power headroom startup step_tail
+PYTHON   ?= python3
+XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS  = $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists test signoff clean
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup netlists results test signoff check clean
 
 all: netlists
+
+# -----------------------------------------------------------------------------
+# Set-up
+# -----------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice xschem signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
 
@@ -18,11 +38,37 @@ build/cells/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
 
+# -----------------------------------------------------------------------------
+# Main job: every bench at typical, with the results table
+# -----------------------------------------------------------------------------
+
+# signoff sim exits 1 on a missed row, so the loop goes on and the table
+# shows the miss
+results: setup netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/coolbeam.toml $$bench --corner tt | head -n 1; done
+	@echo
+	@echo "| Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do \
+	  test -f build/signoff/coolbeam.sim.$$bench/spec/table.md || { echo "$$bench gave no table" >&2; exit 1; }; \
+	  grep -v -e '^| Row' -e '^|---' -e 'not measured' build/signoff/coolbeam.sim.$$bench/spec/table.md \
+	    | sed "s/^/| $$bench /"; done
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
 test:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/coolbeam.toml
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+check: setup netlists test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

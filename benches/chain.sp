@@ -1,46 +1,44 @@
 * chain  whole front end, photocurrent steps, range changes and overload
 .include $ROOT/spice/coolbeam_frontend.spice
 .include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/testbed.spice
 
-.param vdd=1.2
+vdd    vdd   0 {vdd}
+vboot  bn    0 {vdd}
 
-* supply and bench current
-vdd    vdd   0      {vdd}
-ibias  vdd   ibias  10u
-rbias  ibias 0      10meg
-cbias  ibias 0      0.2p
+* range: high, low from 4 us, high again from 8 us
+vrange rn    0 pwl(0 0 4u 0 4.002u {vdd} 8u {vdd} 8.002u 0)
 
-* pins from kit inverters
-vrq    rq    0      pwl(0 0 4u 0 4.002u {vdd} 8u {vdd} 8.002u 0)
-xrng   range rq     vdd 0 sg13g2_inv_1
-vbq    bq    0      {vdd}
-xboot  boot  bq     vdd 0 sg13g2_inv_1
+* light: dark, 4 uA, range change, 24 uA, 60 uA overload, dark
+vlight light 0 pwl(0 0 2u 0 2.002u 4 6u 4 6.002u 24 8u 24 8.002u 60 9u 60 9.002u 0)
 
-* light: 4 uA, range change, 24 uA, 60 uA overload
-vlight light 0      pwl(0 0 2u 0 2.002u 4 6u 4 6.002u 24 8u 24 8.002u 60 9u 60 9.002u 0)
+xtb    vdd light out ref pdk pda rn bn testbed diffusion=0.3
 
-xdut   vdd 0 ibias pdk pda out ref range boot coolbeam_frontend
-xpd    pdk pda light photodiode
-cout   out 0        1p
-cref   ref 0        1p
-
-.option method=gear reltol=1e-4
 .control
 option num_threads=1
-save v(out) v(ref) v(pdk) v(pda)
+save v(out) v(ref) v(pdk) v(pda) v(xtb.xdut.xfollower.g)
 tran 2n 14u
+
+* levels, each read at least 1 us after its step
 meas tran dark_v    find v(out) at=1.95u
 meas tran high_v    find v(out) at=3.95u
 meas tran low1_v    find v(out) at=5.95u
 meas tran low2_v    find v(out) at=7.95u
 meas tran dark_end  find v(out) at=13.9u
-let revb = v(pdk) - v(pda)
-meas tran rev_min   min revb from=8u to=14u
-meas tran recovered when v(out)=dark_end+5m fall=last
-let tz_high_kohm = (high_v - dark_v)/4u/1k
-let tz_low_kohm  = (low2_v - low1_v)/20u/1k
-let overload_recovery_us = (recovered - 9.002u)/1u
-let lowest_reverse_bias_v = rev_min
-print tz_high_kohm tz_low_kohm overload_recovery_us lowest_reverse_bias_v
+
+* overload and recovery
+let reverse_v = v(pdk) - v(pda)
+meas tran reverse_min min reverse_v from=8u to=14u
+meas tran in_min      min v(pdk) from=8u to=14u
+meas tran g_max       max v(xtb.xdut.xfollower.g) from=8u to=14u
+meas tran recovered   when v(out)=dark_end+5m fall=last
+
+let tz_high_kohm          = (high_v - dark_v)/4u/1k
+let tz_low_kohm           = (low2_v - low1_v)/20u/1k
+let overload_recovery_us  = (recovered - 9.002u)/1u
+let lowest_reverse_bias_v = reverse_min
+let lowest_in_v           = in_min
+let highest_g_v           = g_max
+print tz_high_kohm tz_low_kohm overload_recovery_us lowest_reverse_bias_v lowest_in_v highest_g_v
 .endc
 .end

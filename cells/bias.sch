@@ -78,10 +78,10 @@ T {10 uA into the cascode diode} 250 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 800 0 0 {name=M1R l=0.13u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.18p as=5.83p pd=23.52u ps=35.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 830 0 1 {name=lM1R_d sig_type=std_logic lab=r1}
-C {lab_pin.sym} 200 800 0 0 {name=lM1R_g sig_type=std_logic lab=ref}
+C {lab_pin.sym} 200 800 0 0 {name=lM1R_g sig_type=std_logic lab=refin}
 C {lab_pin.sym} 240 770 0 1 {name=lM1R_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 800 0 1 {name=lM1R_b sig_type=std_logic lab=vdd}
-T {half-scale replica of M1} 250 840 0 0 0.2 0.2 {}
+T {half-scale replica of M1, gate closed to REF at the top so a bench can break the loop} 250 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 1000 0 0 {name=M2R l=0.13u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.18p as=5.83p pd=23.52u ps=35.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 1030 0 1 {name=lM2R_d sig_type=std_logic lab=ref}
@@ -153,3 +153,4 @@ C {opin.sym} -200 160 0 0 {name=p4 lab=vbnf}
 C {opin.sym} -200 200 0 0 {name=p5 lab=vbc}
 C {opin.sym} -200 240 0 0 {name=p6 lab=vgb}
 C {opin.sym} -200 280 0 0 {name=p7 lab=ref}
+C {ipin.sym} -200 320 0 0 {name=p8 lab=refin}

@@ -5,7 +5,7 @@
 .subckt coolbeam_frontend VDD VSS IBIAS PD_K PD_A OUT REF RANGE BOOT_DIS
 
 * bias and replica
-xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF                 bias
+xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REF             bias
 
 * gain stage
 xamplifier VDD VSS PD_K OUT vbn vbc                           amplifier

@@ -5,9 +5,11 @@
 
 The deck models a 25 kOhm transimpedance with an 80 MHz pole (AC) and an
 output with a second harmonic at exactly -40 dBc (transient), so the answers
-are known.  Skipped when ngspice is not on PATH.
+are known.  Without ngspice on PATH the tests fail, because the record
+format cannot be checked.
 """
 
+import os
 import shutil
 import subprocess
 
@@ -17,29 +19,7 @@ from bandwidth import measure_bandwidth
 from offset import measure_offsets
 from thd import measure_thd
 
-DECK = """* known-answer deck for the measurement scripts
-.option num_threads=1
-Vlight light 0 dc 3 ac 1 sin(3 3 4meg)
-Gpd 0 out light 0 1u
-Rf out 0 25k
-Cf out 0 79.577f
-Bnl nl 0 V = 0.9 + 0.025*(v(light)-3) + 0.00016667*(v(light)-3)*(v(light)-3)
-Vref ref 0 dc 0.9
-Bdark dark 0 V = 0.907 - 0.003*exp(-time/100n)
-.control
-option num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 20 1k 10g
-wrdata ac.txt v(out)
-tran 0.5n 2.6u 0 0.5n
-let i_light = v(light)*1u
-let vout = v(nl)
-wrdata tone.txt vout i_light
-wrdata dark.txt v(dark) v(ref)
-.endc
-.end
-"""
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "known_answers.cir")
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +27,7 @@ def records(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the record format cannot be checked")
     folder = tmp_path_factory.mktemp("ngspice")
-    (folder / "deck.cir").write_text(DECK)
+    shutil.copy(DECK, folder / "deck.cir")
     done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
                           text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -1,0 +1,20 @@
+* =============================================================================
+* ac.spice  Transimpedance against frequency, drift path only
+* =============================================================================
+* The deck that includes this sets range_n and boot_dis_n, the levels driven
+* into the RANGE and BOOT_DIS inverters.
+
+vdd    vdd   0 {vdd}
+vrange rn    0 {range_n}
+vboot  bn    0 {boot_dis_n}
+vlight light 0 dc 0 ac 1
+xtb    vdd light out ref pdk pda rn bn testbed diffusion=0
+
+.control
+option num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+ac dec 50 1k 10g
+wrdata ac.txt v(out)
+.endc

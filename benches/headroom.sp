@@ -1,0 +1,47 @@
+* headroom  reverse bias, sink knee and cascode ceiling
+.include $ROOT/spice/coolbeam_frontend.spice
+.include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/testbed.spice
+
+vdd    vdd   0 {vdd}
+vrange rn    0 0
+vboot  bn    0 {vdd}
+vlight light 0 0
+xtb    vdd light out ref pdk pda rn bn testbed diffusion=0
+
+* copy of the follower as a sink: gate held at 0 V, so M4 is off and the
+* swept anode carries the current of M5 alone, on the bench's VBNF
+bvbnf  vbnf_copy 0 v=v(xtb.xdut.vbnf)
+vsweep sweep     0 pwl(0 0.6 3u 0.6 13u 0)
+xsink  vdd 0 0 sweep 0 vbnf_copy vdd follower
+
+.control
+option num_threads=1
+save v(out) v(pdk) v(pda) v(sweep) i(vsweep)
+
+* dark levels, then the sink copy swept from 0.6 V down to 0 V
+tran 2n 13u
+meas tran in_dark    avg v(pdk) from=2.5u to=2.9u
+meas tran anode_dark avg v(pda) from=2.5u to=2.9u
+meas tran out_dark   avg v(out) from=2.5u to=2.9u
+meas tran i_high     find i(vsweep) when v(sweep)=0.55
+meas tran i_low      find i(vsweep) when v(sweep)=0.4
+let sat_line = i_high + (v(sweep) - 0.55)*(i_low - i_high)/(0.4 - 0.55)
+let sat_ratio = i(vsweep)/sat_line
+meas tran t_knee when sat_ratio=0.98 fall=1 from=3u
+meas tran knee_v find v(sweep) at=t_knee
+* amplifier gain along the photocurrent sweep, high range
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
+dc vlight 0 40 0.1
+let gain_db = 20*log10(abs(deriv(v(out))/deriv(v(pdk))))
+let gain_dark_db = gain_db[1]
+let gain_drop = gain_db - gain_dark_db + 1
+meas dc out_1db find v(out) when gain_drop=0 fall=1
+
+* figures
+let reverse_bias_v    = tran1.in_dark - tran1.anode_dark
+let sink_margin_mv    = (tran1.anode_dark - tran1.knee_v)*1e3
+let cascode_margin_mv = (out_1db - (tran1.out_dark + 0.15))*1e3
+print reverse_bias_v sink_margin_mv cascode_margin_mv gain_dark_db
+.endc
+.end

@@ -1,0 +1,9 @@
+* loop_low  loop gain of the low range at the amplifier input
+.include $ROOT/spice/coolbeam_frontend.spice
+.include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/testbed.spice
+
+.param range_n={vdd}
+xtb vdd light out ref ret pda fwd ref rn bn testbed_open
+.include $ROOT/benches/loop.spice
+.end

@@ -1,0 +1,133 @@
+=====================================
+coolbeam-frontend design review table
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was read against the specification before any circuit was drawn, and each case below was worked through by hand at its worst corner. The table gives the failing case, its severity, the fix taken into the plan and the bench or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Low-range switch at ss_cold: a minimum-length transmission gate is near threshold with OUT at 0.42 V to 0.6 V, so its on-resistance reaches kOhms and the low range misses its transimpedance.
+     - blocks a row
+     - NMOS switch with its gate at VDD and L above minimum, on-resistance held at ss_cold and ss_hot with OUT at dark plus 75 mV.
+     - chain (function_low), ac_low, loop_low at every corner; linearity at ss_cold (section 2)
+   * - R2
+     - Low-range transimpedance at tt: M1 must supply the photocurrent through the feedback, so 25k in parallel with 2.78k gives only 2.08 kOhm to 2.18 kOhm.
+     - blocks a row
+     - Low branch sized with its switch so that the parallel value is 2.5 kOhm plus 1/gm1.
+     - chain (function_low_tt, function_high_tt)
+   * - R3
+     - Cascode at ff_hot with OUT at dark plus 150 mV: an M1 in strong inversion and longer than minimum takes all the headroom.
+     - blocks a row
+     - M1 at minimum length, VBC holding M1 just above saturation.
+     - headroom (cascode_swing), thd_high at ff_hot
+   * - R4
+     - Anode headroom at ss_cold: a reverse bias made of bench current times rppd moves 10% with the resistor corner.
+     - risks a row
+     - Anode set as a fixed fraction of a replica of IN by matched rppd, sink in weak inversion.
+     - headroom (reverse_bias, sink_saturation) at ss_cold
+   * - R5
+     - Input capacitance left out the follower input, the open low branch and the resistor ends, so the phase margin fell to about 50 deg.
+     - risks a row
+     - Input capacitance built up part by part, Cf_h chosen for margin at ff_cold and bandwidth at ss_hot.
+     - ac_high, loop_high at every corner
+   * - R6
+     - A level-shift current drawn from REF pulls it 13 mV low and breaks the offset row.
+     - risks a row
+     - REF carries only the ADC, a second replica output feeds the anode divider.
+     - offset, 30 samples at tt
+   * - R7
+     - With the bootstrap held, Cc and the whole junction load IN and the loop peaks.
+     - risks a reported figure
+     - Bandwidth and margin reported with the bootstrap held.
+     - loop_high and loop_low (pm_noboot_deg), ac_high_noboot
+   * - R8
+     - Overload at ss_cold pulls IN near 0 V and kicks the follower gate above VDD on recovery.
+     - minor
+     - Overload and recovery added to the chain.
+     - chain (overload_recovery_us, lowest_in_v, highest_g_v)
+   * - R9
+     - A shared VBN line carries bias noise through the sink onto the anode.
+     - minor
+     - Sink on its own filtered VBNF, M3 on a filtered VBN.
+     - noise_high
+   * - R10
+     - The follower's negative-conductance estimate was twentyfold too large.
+     - minor
+     - Expression corrected, anode capacitance kept small.
+     - loop_high
+   * - R11
+     - With the diffusion path on, the output is still 6% short 50 ns after a step.
+     - minor
+     - The chain reads every level at least 1 us after its step.
+     - chain, step_tail
+   * - R12
+     - CI time of 45 to 60 CPU minutes fits 30 minutes only if spread over cores.
+     - minor
+     - Measured on the first CI run.
+     - .ci/run wall time (README, section 3)
+   * - R13
+     - THD bench with the diffusion path on: 30% of the light lies behind a 5 MHz pole, so only 5.4 uA peak-to-peak reaches the junction and a circuit at -39 dBc could pass.
+     - risks a row
+     - thd_high runs with the diffusion share at zero, and the THD measurement refuses a photocurrent that is not 6 uA peak-to-peak on a 3 uA mean within 2%.
+     - thd_high (current_pp_ua, current_mean_ua), tests/test_thd.py
+
+2 Low-range switch at ss_cold
+=============================
+
+The linearity bench was run once, outside CI, at ss_cold (`signoff sim signoff/coolbeam.toml linearity --corner ss_cold`, 2026-12-22). With OUT at dark plus 75 mV in the low range, the NMOS switch takes 8.1% of the branch voltage and the incremental transimpedance is 2.40 kOhm. From 1 uA to 29 uA it rises from 2.30 kOhm to 2.38 kOhm (3.3%). The R1 case therefore holds at ss_cold. The same bench at the other corners shows that the worst case is ff_hot, where the switch takes 30% of the branch and the incremental transimpedance rises by 59% (finding R17).
+
+3 Findings on the first circuit
+===============================
+
+The first circuit was run at the five corners. The findings below are open: the plan has been revised for each, and the circuit is not changed yet. Each stands in signoff/pending where a row misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix planned
+     - Covered by
+   * - R14, R20, R21
+     - At ff_hot M1 is in triode in the dark and the 150 mV swing does not fit (cascode margin -78.7 mV, THD -50.4 dBc). Narrowing M1 helps ff_hot but lowers IN at ss_cold.
+     - blocks a row
+     - M2 wide in weak inversion, M1 set by current density, both headroom ends closed together.
+     - headroom (cascode_swing), thd_high at ff_hot
+   * - R15
+     - VBC from a lone diode does not track M1.
+     - risks a row
+     - VBC from a replica of M1 and M2.
+     - headroom
+   * - R16
+     - The sink is in triode at ss_cold (margin -64.8 mV) and ss_hot (-51.8 mV).
+     - blocks a row
+     - Sink in weak inversion at -40 C, divider fraction at most 0.28.
+     - headroom (sink_saturation)
+   * - R17, R24
+     - The NMOS switch alone makes the low range nonlinear: +59% incremental transimpedance at ff_hot, +22% at tt.
+     - blocks a row
+     - Transmission gate, each half sized for the corners where it carries.
+     - linearity, chain, ac_low
+   * - R18, R22
+     - Bandwidth margin: 60.8 MHz and 141.2 MHz at ss_cold as schematic.
+     - blocks a row
+     - gm1 about 4 mS at ss_cold, schematic targets 72 MHz and 180 MHz.
+     - ac_high, ac_low at every corner
+   * - R19, R23
+     - Overload: IN falls to -0.23 V at tt and the follower gate reaches 1.47 V.
+     - risks reliability
+     - Forward diode in the bench photodiode, clamp holding IN from below against a replica level.
+     - chain (lowest_in_v, highest_g_v)

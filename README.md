@@ -83,13 +83,15 @@ The tests, as CI runs them, install the Python packages, build the netlists, run
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. The last CI run on 8 cores took 2 min of wall time (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. The last CI run on 8 cores took 56 s of wall time (the target is 30 minutes).
 
 The linearity bench is run outside CI while designing, at one corner at a time:
 
     make netlists && signoff sim signoff/coolbeam.toml linearity --corner ss_cold
 
 ## 4 Folders
+
+The repository is laid out as in the following table.
 
 | Folder | Contents |
 |---|---|

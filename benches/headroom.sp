@@ -24,12 +24,16 @@ tran 2n 13u
 meas tran in_dark    avg v(pdk) from=2.5u to=2.9u
 meas tran anode_dark avg v(pda) from=2.5u to=2.9u
 meas tran out_dark   avg v(out) from=2.5u to=2.9u
+
+* the saturated current is a line through 0.55 V and 0.4 V, so the
+* channel-length slope of M5 does not count as a fall below it
 meas tran i_high     find i(vsweep) when v(sweep)=0.55
 meas tran i_low      find i(vsweep) when v(sweep)=0.4
 let sat_line = i_high + (v(sweep) - 0.55)*(i_low - i_high)/(0.4 - 0.55)
 let sat_ratio = i(vsweep)/sat_line
 meas tran t_knee when sat_ratio=0.98 fall=1 from=3u
 meas tran knee_v find v(sweep) at=t_knee
+
 * amplifier gain along the photocurrent sweep, high range
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
 dc vlight 0 40 0.1

@@ -46,7 +46,7 @@ build/cells/%.spice: cells/%.sch
 # shows the miss
 results: setup netlists
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/coolbeam.toml $$bench --corner tt | head -n 1; done
+	  signoff sim signoff/coolbeam.toml $$bench --corner tt | sed -n 1p; done
 	@echo
 	@echo "| Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|---|"

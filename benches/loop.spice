@@ -68,7 +68,6 @@ let mag_on  = abs(t_on)
 let mag_off = abs(t_off)
 let ph_on   = 180/pi*cph(t_on)
 let ph_off  = 180/pi*cph(t_off)
-let dc_gain_db = 20*log10(mag_on[0])
 meas ac fc_on   when mag_on=1 fall=1
 meas ac phc_on  find ph_on when mag_on=1 fall=1
 meas ac fc_off  when mag_off=1 fall=1
@@ -77,6 +76,6 @@ let pm_deg               = 180 + phc_on
 let crossover_mhz        = fc_on/1e6
 let pm_noboot_deg        = 180 + phc_off
 let crossover_noboot_mhz = fc_off/1e6
-let loop_gain_db         = dc_gain_db
+let loop_gain_db         = 20*log10(mag_on[0])
 print pm_deg crossover_mhz pm_noboot_deg crossover_noboot_mhz loop_gain_db
 .endc

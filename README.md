@@ -83,7 +83,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, run
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. The last CI run on 8 cores took 56 s of wall time (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. CI runs on 8 cores took 47 s to 62 s of wall time over four clean-clone runs (the target is 30 minutes).
 
 The linearity bench is run outside CI while designing, at one corner at a time:
 

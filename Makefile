@@ -8,13 +8,16 @@ BENCHES  := chain ac_high ac_low ac_high_noboot loop_high loop_low loop_ref \
             noise_high thd_high offset power headroom startup step_tail
 PYTHON   ?= python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS  = $(CELLS:%=build/cells/%.spice)
+LAYOUTS   = $(wildcard layout/*.tcl)
+GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists results test signoff check clean
+.PHONY: all setup netlists layouts results test signoff check clean
 
-all: netlists
+all: netlists layouts
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -36,6 +39,18 @@ netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	@test -s $@
+
+# -----------------------------------------------------------------------------
+# Layouts
+# -----------------------------------------------------------------------------
+
+layouts: $(GDS)
+
+# each script writes build/layout/NAME.gds from the kit's device generators
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
 # -----------------------------------------------------------------------------
@@ -62,11 +77,11 @@ results: setup netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-check: setup netlists test signoff
+check: setup netlists layouts test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

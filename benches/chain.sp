@@ -16,7 +16,7 @@ xtb    vdd light out ref pdk pda rn bn testbed diffusion=0.3
 
 .control
 option num_threads=1
-save v(out) v(ref) v(pdk) v(pda) v(xtb.xdut.xfollower.g)
+save v(vdd) v(out) v(ref) v(pdk) v(pda) v(xtb.xdut.xfollower.g)
 tran 2n 14u
 
 * levels, each read at least 1 us after its step
@@ -31,6 +31,8 @@ let reverse_v = v(pdk) - v(pda)
 meas tran reverse_min min reverse_v from=8u to=14u
 meas tran in_min      min v(pdk) from=8u to=14u
 meas tran g_max       max v(xtb.xdut.xfollower.g) from=8u to=14u
+let g_over = v(xtb.xdut.xfollower.g) - v(vdd)
+meas tran g_over_max  max g_over from=8u to=14u
 meas tran recovered   when v(out)=dark_end+5m fall=last
 
 let tz_high_kohm          = (high_v - dark_v)/4u/1k
@@ -39,6 +41,8 @@ let overload_recovery_us  = (recovered - 9.002u)/1u
 let lowest_reverse_bias_v = reverse_min
 let lowest_in_v           = in_min
 let highest_g_v           = g_max
+let highest_g_over_vdd_v  = g_over_max
 print tz_high_kohm tz_low_kohm overload_recovery_us lowest_reverse_bias_v lowest_in_v highest_g_v
+print highest_g_over_vdd_v
 .endc
 .end

@@ -11,8 +11,8 @@
 * replica gate (refg) are ports, so a bench can break either loop.
 
 .subckt frontend_open VDD VSS IBIAS PD_K PD_A OUT REF RANGE BOOT_DIS INA REFG
-xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REFG                 bias
-xamplifier VDD VSS INA OUT vbn vbc                                 amplifier
+xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REFG vcl             bias
+xamplifier VDD VSS INA OUT vbn vbc vcl                             amplifier
 xfeedback  VDD VSS PD_K OUT RANGE                                  feedback
 xfollower  VDD VSS PD_K PD_A vgb vbnf BOOT_DIS                     follower
 .ends frontend_open

@@ -9,8 +9,12 @@
 
 .subckt photodiode k a light diffusion=0.3
 
+* forward current of about 500 um2 of p+/n-well junction; its charge is in cj
+.model pd_forward d(is=5e-15 n=1.05 cjo=0)
+
 * junction, dark current, shunt
 cj      k a      0.5p
+dfwd    a k      pd_forward
 id      k a      100p
 rshunt  k a      10g
 

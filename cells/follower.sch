@@ -13,20 +13,20 @@ C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RH w=0.5u l=200u model=rhigh body=vss sp
 C {lab_pin.sym} 0 170 0 0 {name=lRH_p sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 0 230 0 0 {name=lRH_m sig_type=std_logic lab=g}
 T {DC bias of G, about 540 kOhm, 0.85 MHz high-pass with Cc} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=9.1p pd=43.04u ps=53.64u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.7p as=7.2p pd=32.28u ps=42.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 370 0 1 {name=lM4_d sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=lM4_g sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 430 0 1 {name=lM4_s sig_type=std_logic lab=anode}
 C {lab_pin.sym} 20 400 0 1 {name=lM4_b sig_type=std_logic lab=vss}
-T {follower, gm about 7 mS for a 1.5 GHz pole on the junction} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5 l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=19p as=22p pd=103.8u ps=124.4u
+T {follower, 0.1 mA, weak inversion} 30 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X ad=76p as=79p pd=415.2u ps=435.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 570 0 1 {name=lM5_d sig_type=std_logic lab=anode}
 C {lab_pin.sym} -20 600 0 0 {name=lM5_g sig_type=std_logic lab=bnf}
 C {lab_pin.sym} 20 630 0 1 {name=lM5_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=lM5_b sig_type=std_logic lab=vss}
-T {sink 0.66 mA, weak inversion for a low knee} 30 640 0 0 0.2 0.2 {}
+T {sink 0.1 mA, weak inversion; L of 0.5 um for the follower gain} 30 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RF w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=lRF_p sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 0 830 0 0 {name=lRF_m sig_type=std_logic lab=bnf}

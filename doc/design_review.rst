@@ -90,44 +90,49 @@ The linearity bench was run once, outside CI, at ss_cold (`signoff sim signoff/c
 3 Findings on the first circuit
 ===============================
 
-The first circuit was run at the five corners. The findings below are open: the plan has been revised for each, and the circuit is not changed yet. Each stands in signoff/pending where a row misses.
+The first circuit was run at the five corners, and the plan was revised for each finding below. The circuit now carries every fix. The figures are from ``signoff run signoff/coolbeam.toml`` on the schematic with wire loads, before the layouts, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 10 28 16
+   :widths: 6 34 10 32 18
 
    * - ID
      - Failing case
      - Severity
-     - Fix planned
+     - Fix
      - Covered by
    * - R14, R20, R21
      - At ff_hot M1 is in triode in the dark and the 150 mV swing does not fit (cascode margin -78.7 mV, THD -50.4 dBc). Narrowing M1 helps ff_hot but lowers IN at ss_cold.
      - blocks a row
-     - M2 wide in weak inversion, M1 set by current density, both headroom ends closed together.
-     - headroom (cascode_swing), thd_high at ff_hot
+     - M2 is 660 um in weak inversion, M1 55 um at 0.55 mA, and VBC comes from a second replica at M1's density. Both ends were closed together in the headroom bench: cascode margin +13.8 mV at ff_hot, IN 0.360 V at ss_cold, THD -67.9 dBc at ff_hot.
+     - headroom (cascode_swing, m1_margin_mv, m2_margin_mv), thd_high at ff_hot
    * - R15
      - VBC from a lone diode does not track M1.
      - risks a row
-     - VBC from a replica of M1 and M2.
-     - headroom
+     - VBC is the output of a half-scale replica of M1 and M2 whose input is its own output, so it follows the dark IN. By the 2% knee rule M1 sits 81 mV to 102 mV inside its knee at every corner, and M2 keeps 245 mV to 477 mV. Saturating M1 costs the cascode row (section 4).
+     - headroom, which prints both margins
    * - R16
      - The sink is in triode at ss_cold (margin -64.8 mV) and ss_hot (-51.8 mV).
      - blocks a row
-     - Sink in weak inversion at -40 C, divider fraction at most 0.28.
-     - headroom (sink_saturation)
+     - The sink is 400 um at 0.5 um and 0.1 mA, in weak inversion, and the anode is 16% of VBC plus the replica follower offset: sink margin +23.8 mV and reverse bias 0.262 V at ss_cold. At ss_hot the margin is -59.5 mV (section 4).
+     - headroom (sink_saturation, reverse_bias)
    * - R17, R24
      - The NMOS switch alone makes the low range nonlinear: +59% incremental transimpedance at ff_hot, +22% at tt.
      - blocks a row
-     - Transmission gate, each half sized for the corners where it carries.
-     - linearity, chain, ac_low
+     - Transmission gate of a 60 um NMOS at 0.3 um and a 24 um PMOS. The spread is at most 2.8% (ss_hot) and the switch takes at most 3.15% of its branch at 29 uA.
+     - linearity (linearity_low, linearity_high, switch_share), chain, ac_low
    * - R18, R22
      - Bandwidth margin: 60.8 MHz and 141.2 MHz at ss_cold as schematic.
      - blocks a row
-     - gm1 about 4 mS at ss_cold, schematic targets 72 MHz and 180 MHz.
-     - ac_high, ac_low at every corner
+     - Amplifier at 0.55 mA, a follower sink with output resistance, Cf_h of 51 fF and Cf_l of 97 fF. The slowest corner is ss_hot with 75.9 MHz and 194 MHz, and the power is 1.63 mW at tt.
+     - ac_high, ac_low, loop_high, loop_low at every corner; power
    * - R19, R23
      - Overload: IN falls to -0.23 V at tt and the follower gate reaches 1.47 V.
      - risks reliability
-     - Forward diode in the bench photodiode, clamp holding IN from below against a replica level.
-     - chain (lowest_in_v, highest_g_v)
+     - Forward diode in the bench photodiode, and a 1 um NMOS clamp on IN whose gate sits 0.1 V under a replica of the dark IN. Lowest IN 9 mV at ss_cold, follower gate at least 0.18 V under VDD.
+     - chain (overload_in, overload_gate)
+
+4 Open margins
+==============
+
+Two margins stay negative on the schematic, and neither is a row of the specification. M1 sits inside its 2% knee at every corner because the stack at ff_hot cannot hold both M1 in saturation and the 150 mV swing. A VBC that gives M1 37 mV of margin at ff_hot leaves a cascode margin of -63 mV (headroom bench with a third-width M1S). The sink's 2% knee is about 3.9 thermal voltages in weak inversion, which is 78 mV at -40 C and 120 mV at 85 C, so a ratiometric anode that meets reverse_bias at ss_cold stays below the knee at ss_hot. Both are recorded in doc/failures.rst.

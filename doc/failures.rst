@@ -27,24 +27,50 @@ The first headroom bench read the sink copy's saturated current at fixed times o
 5 Stack at ff_hot
 =================
 
-At ff_hot, M1 is in triode in the dark, so the amplifier's gain falls 1 dB only 71 mV above dark OUT (cascode margin -78.7 mV) and THD rises to -50.4 dBc. M1 and M2 share the headroom at one current density, and widening both together does not help. The fix is planned as M2 wide in weak inversion and M1 set by current density, closed together with IN at ss_cold in the headroom bench.
+At ff_hot, M1 is in triode in the dark, so the amplifier's gain falls 1 dB only 71 mV above dark OUT (cascode margin -78.7 mV) and THD rises to -50.4 dBc. M1 and M2 share the headroom at one current density, and widening both together does not help. M2 is now 660 um in weak inversion at 12 times the width of M1, and VBC comes from a replica at M1's density. The cascode margin is +13.8 mV at ff_hot and THD -67.9 dBc there. By the 2% knee rule M1 still sits 81 mV inside its knee at ff_hot, because a VBC that saturates M1 leaves the 150 mV swing 63 mV short (note 12).
 
 6 Sink in triode
 ================
 
-The follower sink M5 carries about 0.8 mA at 0.5 um length and is in moderate inversion, with a knee near 0.2 V. The anode sits at 0.131 V at ss_cold, so the sink margin is -64.8 mV there and -51.8 mV at ss_hot. The fix is planned as a sink in weak inversion at -40 C and a lower divider fraction.
+The follower sink M5 carries about 0.8 mA at 0.5 um length and is in moderate inversion, with a knee near 0.2 V. The anode sits at 0.131 V at ss_cold, so the sink margin is -64.8 mV there and -51.8 mV at ss_hot. The sink is now 400 um at 0.5 um carrying 0.1 mA, and its knee at ss_cold is 74 mV. With the anode at 0.098 V the margin there is +23.8 mV.
 
 7 NMOS switch in the low range
 ==============================
 
-The low-range switch is an NMOS whose gate drive is VDD minus OUT. At ff_hot OUT sits at 0.88 V, so the switch takes 30% of the branch voltage at full scale and the incremental low-range transimpedance rises by 59% from 1 uA to 29 uA (22% at tt). The fix is planned as a transmission gate.
+The low-range switch is an NMOS whose gate drive is VDD minus OUT. At ff_hot OUT sits at 0.88 V, so the switch takes 30% of the branch voltage at full scale and the incremental low-range transimpedance rises by 59% from 1 uA to 29 uA (22% at tt). The switch is now a transmission gate, and the spread is at most 2.8% at every corner.
 
 8 Bandwidth at ss_cold
 ======================
 
-With gm1 at about 2.6 mS the high range reaches only 60.8 MHz and the low range 141.2 MHz at ss_cold, as schematic, which leaves nothing for extraction. The fix is planned as a larger amplifier current, about 4 mS of gm1 at ss_cold, within the power row.
+With gm1 at about 2.6 mS the high range reaches only 60.8 MHz and the low range 141.2 MHz at ss_cold, as schematic, which leaves nothing for extraction. The amplifier now runs at 0.55 mA, the follower keeps its gain with a longer sink, and the peaking capacitors were trimmed. The slowest corner is ss_hot with 75.9 MHz and 194 MHz as schematic.
 
 9 Overload
 ==========
 
-During a ten-times overload IN falls to -0.23 V at tt, and on recovery the follower gate reaches 1.47 V, above the supply and the oxide rating. The bench photodiode has no forward junction and the front end has no clamp. The fix is planned as both.
+During a ten-times overload IN falls to -0.23 V at tt, and on recovery the follower gate reaches 1.47 V, above the supply and the oxide rating. The bench photodiode had no forward junction and the front end had no clamp. The photodiode now carries its forward diode, and a clamp on IN holds it from below. The lowest IN is 9 mV at ss_cold, and the follower gate stays at least 0.18 V under VDD.
+
+10 Short sink and the follower gain
+===================================
+
+A 300 um sink at minimum length put the knee at 45 mV, but its output conductance at 0.1 V of drain voltage took the follower's gain from anode to gate down to 0.54 at 10 MHz. The bootstrap then removed little of the junction, and the high range lost about 5 MHz. The sink now has a length of 0.5 um and carries 0.1 mA, which raised the bandwidth and the margin at ff_hot.
+
+11 Anode level off its fraction
+===============================
+
+The anode first sat 50 mV to 70 mV above the divider tap at ss_cold. The replica follower was a 1 um device whose narrow-width threshold raised its Vgs, and the replica sink carried less than the PMOS feed, so the difference flowed into the divider. The replica follower is now one 5 um finger of M4 at its density, and a replica sink of 3/20 of M5 takes back its 15 uA. About 30 mV of offset remains, and the divider tap was set to 16 of 100 units to meet the reverse bias at ss_cold.
+
+12 M1 inside its knee
+=====================
+
+By the 2% knee rule of the headroom bench, M1 sits 81 mV to 102 mV inside its knee at every corner, because the knee of a minimum-length PMOS at this density lies near 0.27 V of Vsd. Lowering VBC (a narrower M1S) gives M1 +37 mV at ff_hot but drops the cascode margin to -63 mV, so the stack cannot hold both. The gain in the dark is 24 dB to 27 dB instead of about 30 dB. The cascode row, THD and the bandwidth rows are met at every corner.
+
+13 Sink knee at the hot corners
+===============================
+
+In weak inversion the 2% knee is about 3.9 thermal voltages, 78 mV at -40 C and 120 mV at 85 C, and the sink's knee at ss_hot is 0.165 V. The anode rises only 8 mV from ss_cold to ss_hot, so the margin there is -59.5 mV while ss_cold holds +23.8 mV. The row is stated at ss_cold only, and the ss_hot figure is printed.
+
+14 Headroom copies
+==================
+
+The amplifier copies that read M1's and M2's knees first broke the bench in three ways. A PMOS switch with its gate at 0 V does not conduct while its source is near 0 V, so the M1 copy's gate now sits at -0.5 V. The copies made every point of the dc sweep fall back to a transient operating point, so their supply now ramps from 0 V and they are off in that sweep. A hierarchical node name on an instance line is a new, floating node in ngspice, so VBC reaches the copy through a behavioural source.
+

@@ -5,10 +5,10 @@
 .subckt coolbeam_frontend VDD VSS IBIAS PD_K PD_A OUT REF RANGE BOOT_DIS
 
 * bias and replica
-xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REF             bias
+xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REF vcl         bias
 
 * gain stage
-xamplifier VDD VSS PD_K OUT vbn vbc                           amplifier
+xamplifier VDD VSS PD_K OUT vbn vbc vcl                       amplifier
 
 * feedback network
 xfeedback  VDD VSS PD_K OUT RANGE                             feedback

@@ -7,6 +7,7 @@ CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES  := chain ac_high ac_low ac_high_noboot loop_high loop_low loop_ref \
             noise_high thd_high offset power headroom startup step_tail
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS  = $(CELLS:%=build/cells/%.spice)
@@ -15,7 +16,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts results test signoff check clean
+.PHONY: all setup netlists layouts pictures results test signoff check clean
 
 all: netlists layouts
 
@@ -52,6 +53,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+	$(if $(wildcard layout/markers.py),$(PYTHON_EXE) layout/markers.py $@)
+
+# layout pictures for the documents, committed with their generator
+pictures: $(GDS)
+	@for gds in $(GDS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 # -----------------------------------------------------------------------------
 # Main job: every bench at typical, with the results table

@@ -26,18 +26,6 @@ C {lab_pin.sym} -20 400 0 0 {name=lM3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 430 0 1 {name=lM3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=lM3_b sig_type=std_logic lab=vss}
 T {load, 50 times the 10 uA bench diode, 1 um for output resistance} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=lCW1_c0 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 630 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {input wire, gate strap and PD_K route} 30 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=lCW2_c0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 830 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
-T {output wire to feedback and ADC} 30 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=lCW3_c0 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 0 1030 0 0 {name=lCW3_c1 sig_type=std_logic lab=vss}
-T {cascode node strap} 30 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 -30 0 1 {name=lMCL_d sig_type=std_logic lab=vdd}

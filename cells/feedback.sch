@@ -9,10 +9,10 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=0.5u l=50.8u model=rppd body=vss spice
 C {lab_pin.sym} 0 -30 0 0 {name=lRF_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=lRF_m sig_type=std_logic lab=out}
 T {25 kOhm high-range resistor} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=lCH_c0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=lCH_c1 sig_type=std_logic lab=out}
-T {Cf_h about 51 fF, set by the margin at ff_hot} 30 240 0 0 0.2 0.2 {}
+T {Cf_h about 38 fF with the drawn resistor, set by the margin at ff_hot} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=lRL_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 430 0 0 {name=lRL_m sig_type=std_logic lab=br}
@@ -42,14 +42,6 @@ C {lab_pin.sym} 200 0 0 0 {name=lMDN_g sig_type=std_logic lab=range}
 C {lab_pin.sym} 240 30 0 1 {name=lMDN_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=lMDN_b sig_type=std_logic lab=vss}
 T {switch driver pull-down} 250 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=lCW1_c0 sig_type=std_logic lab=br}
-C {lab_pin.sym} 220 230 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {branch node wire} 250 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=lCW2_c0 sig_type=std_logic lab=rangeb}
-C {lab_pin.sym} 220 430 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
-T {switch gate wire} 250 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 600 0 0 {name=MSP l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.56p as=6.36p pd=25.52u ps=38.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 630 0 1 {name=lMSP_d sig_type=std_logic lab=br}

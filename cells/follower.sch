@@ -56,18 +56,6 @@ C {lab_pin.sym} 200 400 0 0 {name=lMDN_g sig_type=std_logic lab=boot_dis}
 C {lab_pin.sym} 240 430 0 1 {name=lMDN_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=lMDN_b sig_type=std_logic lab=vss}
 T {hold driver pull-down} 250 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 600 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=lCW1_c0 sig_type=std_logic lab=g}
-C {lab_pin.sym} 220 630 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {follower gate wire} 250 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 220 770 0 0 {name=lCW2_c0 sig_type=std_logic lab=anode}
-C {lab_pin.sym} 220 830 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
-T {anode wire, sink drain route and PD_A} 250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 1000 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 220 970 0 0 {name=lCW3_c0 sig_type=std_logic lab=bnf}
-C {lab_pin.sym} 220 1030 0 0 {name=lCW3_c1 sig_type=std_logic lab=vss}
-T {sink gate wire} 250 1040 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=in}

@@ -1,0 +1,388 @@
+# =============================================================================
+# feedback.tcl  Layout of the switched rppd feedback network
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Sizes, as in cells/feedback.sch (um)
+# -----------------------------------------------------------------------------
+
+set rf_w        0.5
+set rf_l        50.8
+set rf_segments 4
+set rf_dummies  1
+
+set rl_w        1.0
+set rl_l        11.8
+set rl_segments 1
+set rl_dummies  0
+
+set ch_w        5.0
+set ch_l        5.0
+set cl_w        8.0
+set cl_l        8.0
+
+set ms_w        60.0
+set ms_ng       12
+set ms_l        0.3
+set msp_w       24.0
+set msp_ng      4
+set msp_l       0.13
+set mdp_w       2.0
+set mdp_l       0.13
+set mdn_w       1.0
+set mdn_l       0.13
+
+# -----------------------------------------------------------------------------
+# Spacing (um)
+# -----------------------------------------------------------------------------
+
+set gap         1.0
+set channel     1.6
+set strap       0.3
+set pad         0.5
+set top_pad     1.64
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+proc snap {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a straight wire, widened by half its width at both ends
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Metal1 gets no pad of its own, so a stack can land on a source or drain
+# column or on a landing
+proc stack {x y from to} {
+    global pad top_pad
+    for {set level [expr {max($from, 2)}]} {$level <= $to} {incr level} {
+        set size [expr {$level == 6 ? $top_pad : $pad}]
+        wire m$level $size $x $y $x $y
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set size [expr {$level == 5 ? 0.62 : 0.2}]
+        wire via$level $size $x $y $x $y
+    }
+}
+
+proc place {name x yc type args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    set outline [box values]
+    shift $name $x [expr {$yc - ([lindex $outline 3] - [lindex $outline 1]) / 2.0}]
+}
+
+# moves a device so that its outline starts at x, y
+proc shift {name x y} {
+    select cell $name
+    move to [snap $x] [snap $y]
+    select cell $name
+    return [box values]
+}
+
+# findlabel leaves the box where it was when the label is missing
+proc pin {name label} {
+    box values -1000 -1000 -1000 -1000
+    findlabel $name/$label
+    set at [lrange [box values] 0 1]
+    if {[lindex $at 0] == -1000} {error "no label $label in $name"}
+    return $at
+}
+
+# centre line of a generated guard ring
+proc ring {name} {
+    instance list abutment $name
+}
+
+proc terminal {name layer x y number} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    port make $number
+}
+
+proc resistor {name w l segments dummies} {
+    set unit [snap [expr {double($l) / $segments}]]
+    place $name 0 0 rppd w $w l $unit nx [expr {$segments + 2 * $dummies}] guard 1 bar 0 vias 0
+}
+
+proc head {name k count end} {
+    pin $name R$end[expr {$count == 1 ? "" : "_$k"}]
+}
+
+# segments in series and dummies to the guard ring, returning both ends
+proc chain {name segments dummies} {
+    set count [expr {$segments + 2 * $dummies}]
+    lassign [ring $name] rx1 ry1 rx2 ry2
+
+    # dummies
+    if {$dummies > 0} {
+        foreach k [list 0 [expr {$count - 1}]] {
+            lassign [head $name $k $count 1] xt yt
+            lassign [head $name $k $count 2] xb yb
+            wire m1 0.26 $xt $yt $xt $ry2
+            wire m1 0.26 $xb $yb $xb $ry1
+        }
+    }
+
+    # series links
+    for {set k $dummies} {$k < $dummies + $segments - 1} {incr k} {
+        set end [expr {($k - $dummies) % 2 == 0 ? 2 : 1}]
+        wire m1 0.3 {*}[head $name $k $count $end] {*}[head $name [expr {$k + 1}] $count $end]
+    }
+
+    set last [expr {$dummies + $segments - 1}]
+    list [head $name $dummies $count 1] [head $name $last $count [expr {$segments % 2 == 0 ? 1 : 2}]]
+}
+
+# x of every source and drain column of a device, and its centre y
+proc columns {name fingers} {
+    if {$fingers == 1} {
+        lassign [pin $name S] xs yc
+        return [list [list $xs [lindex [pin $name D] 0]] $yc]
+    }
+    lassign [pin $name D0] x0 yc
+    set pitch [expr {[lindex [pin $name S1] 0] - $x0}]
+    set xs {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend xs [expr {$x0 + $k * $pitch}]
+    }
+    return [list $xs $yc]
+}
+
+# y of the gate contacts above and below a device centred on yc
+proc gates {name yc} {
+    set gy [lindex [pin $name G] 1]
+    list [expr {max($gy, 2 * $yc - $gy)}] [expr {min($gy, 2 * $yc - $gy)}]
+}
+
+# gate contacts and resistor heads come with 0.16 um of Metal1, too little
+# area and too narrow to hold a Via1
+proc landing {x y} {
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.105}] [expr {$x + 0.3}] [expr {$y + 0.105}]
+}
+
+proc between {a b} {
+    expr {($a + $b) / 2.0}
+}
+
+# -----------------------------------------------------------------------------
+# Switch row, centred on y = 0
+# -----------------------------------------------------------------------------
+
+load feedback -silent
+set mos {guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1}
+
+set mdp [place MDP 0 0 sg13_lv_pmos w $mdp_w l $mdp_l nf 1 {*}$mos]
+set mdn [place MDN [expr {[lindex $mdp 2] + $gap}] 0 sg13_lv_nmos w $mdn_w l $mdn_l nf 1 {*}$mos]
+set ms  [place MS [expr {[lindex $mdn 2] + $gap}] 0 sg13_lv_nmos \
+    w [expr {$ms_w / $ms_ng}] l $ms_l nf $ms_ng {*}$mos]
+set msp [place MSP [expr {[lindex $ms 2] + $gap}] 0 sg13_lv_pmos \
+    w [expr {$msp_w / $msp_ng}] l $msp_l nf $msp_ng {*}$mos]
+
+set row_top    [expr {max([lindex $mdp 3], [lindex $mdn 3], [lindex $ms 3], [lindex $msp 3])}]
+set row_bottom [expr {min([lindex $mdp 1], [lindex $mdn 1], [lindex $ms 1], [lindex $msp 1])}]
+
+lassign [columns MS $ms_ng] ms_x yc
+lassign [columns MSP $msp_ng] msp_x
+lassign [columns MDP 1] mdp_x
+lassign [columns MDN 1] mdn_x
+lassign [gates MS $yc] ms_gate_top
+lassign [gates MSP $yc] - msp_gate_bottom
+lassign [gates MDP $yc] mdp_gate_top mdp_gate_bottom
+lassign [gates MDN $yc] mdn_gate_top mdn_gate_bottom
+
+# -----------------------------------------------------------------------------
+# Resistors above the switch, their first heads level
+# -----------------------------------------------------------------------------
+
+set rl [resistor RL $rl_w $rl_l $rl_segments $rl_dummies]
+set rf [resistor RF $rf_w $rf_l $rf_segments $rf_dummies]
+set x_rl [lindex $ms 0]
+set x_rf [expr {$x_rl + [lindex $rl 2] - [lindex $rl 0] + $gap}]
+set rf [shift RF $x_rf [expr {$row_top + $channel}]]
+set in_y [lindex [head RF $rf_dummies [expr {$rf_segments + 2 * $rf_dummies}] 1] 1]
+set rl_head [lindex [head RL $rl_dummies [expr {$rl_segments + 2 * $rl_dummies}] 1] 1]
+set rl [shift RL $x_rl [expr {[lindex $rl 1] + $in_y - $rl_head}]]
+lassign [chain RF $rf_segments $rf_dummies] rf_in rf_out
+lassign [chain RL $rl_segments $rl_dummies] rl_in rl_br
+set br_y [lindex [head RL 0 [expr {$rl_segments + 2 * $rl_dummies}] 2] 1]
+
+# -----------------------------------------------------------------------------
+# Capacitors: CL left of RL, CH above RF
+# -----------------------------------------------------------------------------
+
+# CL sits above the stack that takes its top plate down to br. Both
+# TopMetal1 strips to the top plates stay within the plate contact, because
+# a strip that sticks out beside it leaves TopMetal1 narrower than TM1.a
+set cl [place CL 0 0 cap_cmim w $cl_w l $cl_l]
+set cl_size [expr {[lindex $cl 2] - [lindex $cl 0]}]
+set cl [shift CL [expr {$x_rl - 1.2 - $cl_size}] [expr {$br_y + 1.4}]]
+
+set x_in [between [lindex $rl 2] [lindex $rf 0]]
+set inset [expr {0.8 + $top_pad / 2}]
+set ch [place CH 0 0 cap_cmim w $ch_w l $ch_l]
+set ch [shift CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [lindex $rl 3]) + $gap}]]
+
+# -----------------------------------------------------------------------------
+# in
+# -----------------------------------------------------------------------------
+
+set x_cl_in [expr {[lindex $cl 2] + 0.6}]
+set cl_in_y [expr {min(max($in_y, [lindex $cl 1] + 0.9), [lindex $cl 3] - 0.9)}]
+stack $x_cl_in $in_y 3 5
+wire m5 $pad $x_cl_in $in_y $x_cl_in $cl_in_y
+wire m5 $pad $x_cl_in $cl_in_y [expr {[lindex $cl 2] - 0.3}] $cl_in_y
+
+foreach head [list $rl_in $rf_in] {
+    landing {*}$head
+    stack {*}$head 1 3
+}
+wire m3 $pad $x_cl_in $in_y {*}$rf_in
+
+# CH top plate comes down between RL and RF
+stack $x_in $in_y 3 6
+rect m6 [expr {$x_in - $top_pad / 2}] $in_y [expr {$x_in + $top_pad / 2}] [expr {[lindex $ch 1] + 1.3}]
+
+# -----------------------------------------------------------------------------
+# out
+# -----------------------------------------------------------------------------
+
+set x_out [expr {max([lindex $rf 2], [lindex $msp 2]) + 0.5}]
+set off [snap [expr {min($ms_w / $ms_ng, $msp_w / $msp_ng) / 4.0}]]
+set out_y [expr {$yc - $off}]
+set br_strap_y [expr {$yc + $off}]
+
+landing {*}$rf_out
+stack {*}$rf_out 1 5
+wire m2 $strap {*}$rf_out $x_out [lindex $rf_out 1]
+wire m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
+
+# CH bottom plate
+set ch_x [expr {min(max([lindex $rf_out 0], [lindex $ch 0] + 0.3), [lindex $ch 2] - 0.3)}]
+set mid_y [between [lindex $rf 3] [lindex $ch 1]]
+wire m5 $pad {*}$rf_out [lindex $rf_out 0] $mid_y
+wire m5 $pad [lindex $rf_out 0] $mid_y $ch_x $mid_y
+wire m5 $pad $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
+
+# sources of the switch on the even columns, drains on the odd ones
+wire m2 $strap [lindex $ms_x 0] $out_y $x_out $out_y
+foreach xs [list $ms_x $msp_x] {
+    set k 0
+    foreach x $xs {
+        stack $x [expr {$k % 2 == 0 ? $out_y : $br_strap_y}] 1 2
+        incr k
+    }
+}
+
+# -----------------------------------------------------------------------------
+# br
+# -----------------------------------------------------------------------------
+
+set x_rl_br [lindex $rl_br 0]
+set x_br_last [lindex $msp_x end-[expr {$msp_ng % 2 == 0 ? 1 : 0}]]
+wire m2 $strap [expr {min($x_rl_br, [lindex $ms_x 1])}] $br_strap_y $x_br_last $br_strap_y
+landing {*}$rl_br
+stack {*}$rl_br 1 2
+wire m2 $strap {*}$rl_br $x_rl_br $br_strap_y
+
+# CL top plate comes down below CL
+set x_cl_br [expr {[lindex $cl 2] - $inset}]
+stack $x_cl_br $br_y 2 6
+wire m2 $strap $x_cl_br $br_y $x_rl_br $br_y
+rect m6 [expr {$x_cl_br - $top_pad / 2}] $br_y [expr {$x_cl_br + $top_pad / 2}] [expr {[lindex $cl 1] + 1.3}]
+
+# -----------------------------------------------------------------------------
+# rangeb
+# -----------------------------------------------------------------------------
+
+# the M3 climbs in the gap next to MS, clear of the gate contacts of the
+# inverter, and lands on the end of the gate bar away from the br wire
+lassign $mdp_x - x_mdp_drain
+lassign $mdn_x x_mdn_source x_mdn_drain
+set x_climb [between [lindex $mdn 2] [lindex $ms 0]]
+set ends [list [between {*}[lrange $ms_x 0 1]] [between {*}[lrange $ms_x end-1 end]]]
+set x_ms_gate [lindex $ends [expr {abs([lindex $ends 1] - $x_rl_br) > abs([lindex $ends 0] - $x_rl_br)}]]
+set channel_y [expr {$row_top + $channel / 2}]
+stack $x_mdp_drain $yc 1 2
+stack $x_mdn_drain $yc 1 2
+wire m2 $strap $x_mdp_drain $yc $x_climb $yc
+stack $x_climb $yc 2 3
+landing $x_ms_gate $ms_gate_top
+stack $x_ms_gate $ms_gate_top 1 3
+wire m3 $strap $x_climb $yc $x_climb $channel_y
+wire m3 $strap $x_climb $channel_y $x_ms_gate $channel_y
+wire m3 $strap $x_ms_gate $channel_y $x_ms_gate $ms_gate_top
+
+# -----------------------------------------------------------------------------
+# range
+# -----------------------------------------------------------------------------
+
+set range_y [expr {$row_bottom - 1.4}]
+set x_msp_gate [between [lindex $msp_x 0] [lindex $msp_x 1]]
+set x_mdp_gate [between {*}$mdp_x]
+set x_mdn_gate [between {*}$mdn_x]
+foreach {x y} [list $x_mdp_gate $mdp_gate_bottom $x_mdn_gate $mdn_gate_bottom $x_msp_gate $msp_gate_bottom] {
+    landing $x $y
+    stack $x $y 1 3
+    wire m3 $strap $x $y $x $range_y
+}
+wire m3 $strap $x_mdp_gate $range_y $x_msp_gate $range_y
+landing $x_mdp_gate $mdp_gate_top
+landing $x_mdn_gate $mdn_gate_top
+
+# -----------------------------------------------------------------------------
+# Supplies
+# -----------------------------------------------------------------------------
+
+# sources to their guard rings
+lassign [ring MDP] px1 py1 px2 py2
+lassign [ring MDN] nx1 ny1 nx2 ny2
+lassign [ring MS] sx1 sy1 sx2 sy2
+lassign [ring MSP] qx1 qy1 qx2 qy2
+lassign [ring RL] lx1 ly1 lx2 ly2
+lassign [ring RF] fx1 fy1 fx2 fy2
+foreach {x drain x1 x2} [list [lindex $mdp_x 0] $x_mdp_drain $px1 $px2 $x_mdn_source $x_mdn_drain $nx1 $nx2] {
+    wire m1 0.26 $x $yc [expr {$x < $drain ? $x1 : $x2}] $yc
+}
+
+# vss rings joined
+wire m1 0.3 $nx2 $yc $sx1 $yc
+set x_vss [expr {max($lx1, $sx1) + 0.2}]
+wire m1 0.3 $x_vss $sy2 $x_vss $ly1
+set vss_y [between [expr {max($ly1, $fy1)}] [expr {min($ly2, $fy2)}]]
+wire m1 0.3 $lx2 $vss_y $fx1 $vss_y
+
+# vdd rail below the row
+set vdd_y [expr {$row_bottom - 0.6}]
+foreach {x y} [list $px1 $py1 $qx2 $qy1] {
+    wire m1 0.3 $x $y $x $y
+    stack $x $y 1 2
+    wire m2 $strap $x $y $x $vdd_y
+}
+wire m2 $strap $px1 $vdd_y $qx2 $vdd_y
+
+# -----------------------------------------------------------------------------
+# Ports and output
+# -----------------------------------------------------------------------------
+
+terminal vdd   metal2 $px1 $vdd_y 1
+terminal vss   metal1 $sx1 $yc 2
+terminal in    metal3 [lindex $rl_in 0] $in_y 3
+terminal out   metal2 $x_out $yc 4
+terminal range metal3 $x_mdp_gate $range_y 5
+
+gds write build/layout/feedback.gds
+quit -noprompt

@@ -1,0 +1,515 @@
+# =============================================================================
+# follower.tcl  Layout of the bootstrap follower
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Sizes, as in cells/follower.sch (w is the total width, lengths in um)
+# -----------------------------------------------------------------------------
+
+set size(cc)  {w 15   l 15}
+set size(rh)  {w 0.5  l 200}
+set size(m4)  {w 30   l 0.13  ng 6}
+set size(m5)  {w 400  l 0.5   ng 40}
+set size(rf)  {w 0.5  l 50}
+set size(cf)  {w 20   l 20}
+set size(mh)  {w 4    l 0.13  ng 2}
+set size(mdp) {w 2    l 0.13  ng 1}
+set size(mdn) {w 1    l 0.13  ng 1}
+
+# -----------------------------------------------------------------------------
+# Spacing and wire widths (um)
+# -----------------------------------------------------------------------------
+
+set gap      1.0
+set rail     1.2
+set rail_gap 0.8
+set wire     0.3
+set strap    0.6
+set supply   0.8
+set channel  0.8
+
+# Resistor segments in series, an even number so that both ends are at the top
+set segments(rh) 10
+set segments(rf) 4
+
+# Contact coverage (%) of the M4 and M5 stripes. Shorter stripes halve the
+# sidewall capacitance between the anode stripes and their neighbours.
+set cover(m4) 50
+set cover(m5) 50
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Wires between centre points, with ends half a width past them
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vertical wire that stops exactly at both ends, for exits next to stripes
+proc vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stacked vias from metal $from up to metal $to, one cut per level
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        pad m$level $x $y 0.25
+        pad m[expr {$level + 1}] $x $y 0.25
+        pad via$level $x $y 0.15
+    }
+}
+
+# TopVia1 between Metal5 and TopMetal1
+proc topvia {x y} {
+    pad m5 $x $y 0.41
+    pad m6 $x $y 0.82
+    pad via5 $x $y 0.31
+}
+
+# Via1 on a 0.26 um source or drain stripe
+proc stripe_via {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+# Widen a 0.16 um guard-ring strip outward and put a via1 on it
+proc ring_via {x y direction} {
+    set outward [expr {$direction in {down left} ? -1 : 1}]
+    if {$direction in {up down}} {
+        set edge [expr {$y - $outward * 0.08}]
+        rect m1 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + $outward * 0.36}]
+        rect via1 [expr {$x - 0.2}] [expr {$edge + $outward * 0.03}] \
+            [expr {$x + 0.2}] [expr {$edge + $outward * 0.33}]
+        rect m2 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + $outward * 0.36}]
+        return [expr {$edge + $outward * 0.18}]
+    }
+    set edge [expr {$x - $outward * 0.08}]
+    rect m1 $edge [expr {$y - 0.3}] [expr {$edge + $outward * 0.36}] [expr {$y + 0.3}]
+    rect via1 [expr {$edge + $outward * 0.03}] [expr {$y - 0.2}] \
+        [expr {$edge + $outward * 0.33}] [expr {$y + 0.2}]
+    rect m2 $edge [expr {$y - 0.3}] [expr {$edge + $outward * 0.36}] [expr {$y + 0.3}]
+    return [expr {$edge + $outward * 0.18}]
+}
+
+# A port label needs paint of its layer in the top cell under it
+proc port_label {name layer x y index} {
+    pad $layer $x $y 0.15
+    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    label $name c $layer
+    port make $index
+}
+
+# -----------------------------------------------------------------------------
+# Device generators
+# -----------------------------------------------------------------------------
+
+# Half width and half height of a generated cell, from a trial placement
+proc cell_size {cell} {
+    box 0 0 0 0
+    set use [getcell $cell child 0 0 parent 0 0]
+    select cell $use
+    lassign [box values] x1 y1 x2 y2
+    delete
+    select clear
+    return [list [expr {max(-$x1, $x2)}] [expr {max(-$y1, $y2)}]]
+}
+
+proc place {name} {
+    global dev
+    box 0 0 0 0
+    getcell $dev($name,cell) child 0 0 parent [on_grid $dev($name,x)] [on_grid $dev($name,y)]
+    select clear
+}
+
+# MOS with a guard ring. The ring sides in $open get no contact and no
+# Metal1, so that the gate can leave through them on Metal1.
+proc make_mos {name type open {cover 100}} {
+    global size dev
+    array set p $size($name)
+    set finger [expr {double($p(w)) / $p(ng)}]
+    set flags {}
+    foreach side $open {
+        lappend flags [dict get {top gtc bottom gbc left glc right grc} $side] 0
+    }
+    set dev($name,cell) [magic::gencell_makecell sg13g2::$type \
+        w $finger l $p(l) nf $p(ng) guard 1 full_metal 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 diffcov $cover {*}$flags]
+
+    # Geometry as the generator draws it, from the kit rule set
+    set rules $sg13g2::ruleset
+    foreach key {contact_size gate_to_diffcont gate_to_polycont diff_surround \
+                 poly_surround diff_spacing diff_gate_space} {
+        set $key [dict get $rules $key]
+    }
+    set pitch [expr {$p(l) + 2 * $gate_to_diffcont}]
+    set core [expr {$p(ng) * $pitch + $contact_size + 2 * $diff_surround}]
+    set dev($name,pitch)  $pitch
+    set dev($name,ng)     $p(ng)
+    set dev($name,stripe) [expr {($finger / 2.0 - $diff_surround) * $cover / 100.0}]
+    set dev($name,gate)   [expr {$finger / 2.0 + $gate_to_polycont}]
+    set dev($name,ringx)  [expr {($core + 2 * ($diff_spacing + $diff_surround) \
+        + $contact_size) / 2.0}]
+    set dev($name,ringy)  [expr {$dev($name,gate) + $poly_surround + $contact_size \
+        + $diff_gate_space + $diff_surround}]
+    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
+}
+
+# Poly resistor drawn as equal segments, with one dummy segment at each end
+proc make_res {name type} {
+    global size segments dev
+    array set p $size($name)
+    if {$segments($name) % 2} {
+        error "$name needs an even number of segments"
+    }
+    set count [expr {$segments($name) + 2}]
+    set length [expr {double($p(l)) / $segments($name)}]
+    set dev($name,cell) [magic::gencell_makecell sg13g2::$type \
+        w $p(w) l $length nx $count bar 0 guard 1 vias 0]
+    set dev($name,count) $count
+    set dev($name,pitch) [expr {$p(w) + 0.48}]
+    # End contact 0.28 um past the body, guard ring 0.71 um past the contact
+    set dev($name,term)  [expr {$length / 2.0 + 0.28}]
+    set dev($name,ringy) [expr {$length / 2.0 + 0.99}]
+    set dev($name,ringx) [expr {(($count - 1) * $dev($name,pitch) + $p(w)) / 2.0 + 0.56}]
+    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
+}
+
+# Single-plate MIM capacitor without guard ring
+proc make_cap {name} {
+    global size dev
+    array set p $size($name)
+    set dev($name,cell) [magic::gencell_makecell sg13g2::cap_cmim w $p(w) l $p(l)]
+    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
+}
+
+# Centre of stripe k of a MOS (stripe 0 on the left)
+proc stripe {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k - $dev($name,ng) / 2.0) * $dev($name,pitch)}]
+}
+
+# Centre of segment k of a resistor (segment 0 is the left dummy)
+proc segment {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k - ($dev($name,count) - 1) / 2.0) * $dev($name,pitch)}]
+}
+
+# Via1 on every stripe of one parity, joined by a Metal2 strap from y1 to y2
+proc strap {name parity y1 y2} {
+    global dev
+    set first [stripe $name $parity]
+    for {set k $parity} {$k <= $dev($name,ng)} {incr k 2} {
+        set last [stripe $name $k]
+        rect via1 [expr {$last - 0.1}] $y1 [expr {$last + 0.1}] $y2
+    }
+    rect m2 [expr {$first - 0.13}] [expr {$y1 - 0.1}] [expr {$last + 0.13}] [expr {$y2 + 0.1}]
+}
+
+# Series links between segments on Metal1, dummies shorted to the vss ring
+proc chain {name} {
+    global dev wire rail_y
+    set last [expr {$dev($name,count) - 2}]
+    set top [expr {$dev($name,y) + $dev($name,term)}]
+    set bottom [expr {$dev($name,y) - $dev($name,term)}]
+    set ring_top [expr {$dev($name,y) + $dev($name,ringy)}]
+    set ring_bottom [expr {$dev($name,y) - $dev($name,ringy)}]
+    for {set k 1} {$k < $last} {incr k} {
+        set y [expr {$k % 2 ? $bottom : $top}]
+        hwire m1 [segment $name $k] [segment $name [expr {$k + 1}]] $y 0.29
+    }
+    foreach k [list 0 [expr {$last + 1}]] {
+        set x [segment $name $k]
+        vwire m1 $x $top $ring_top $wire
+        vwire m1 $x $bottom $rail_y $wire
+        stack 1 2 $x $rail_y
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+drc off
+load follower
+units microns
+snap internal
+
+make_mos m4  sg13_lv_nmos {top}   $cover(m4)
+make_mos m5  sg13_lv_nmos {right} $cover(m5)
+make_mos mh  sg13_lv_pmos {bottom}
+make_mos mdp sg13_lv_pmos {bottom}
+make_mos mdn sg13_lv_nmos {top}
+make_res rh  rhigh
+make_res rf  rppd
+make_cap cc
+make_cap cf
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# Left to right: RH, the hold column (MH over MDP over MDN), M4 over M5, the
+# M5 gate line and RF, with the supply rails below and a routing channel
+# above. CC lies over RH and the hold column and CF over M5 and RF, so all
+# routing under them stays on Metal1 to Metal4. Their Metal5 connections are
+# kept off the MIM: the g stack sits between the plates, the CF tie in the
+# plate margin and the bnf stack right of CF.
+
+set rail_y [expr {$rail / 2.0}]
+set base   [expr {$rail + $rail_gap}]
+set column [expr {max($dev(mh,halfx), $dev(mdp,halfx), $dev(mdn,halfx))}]
+
+set dev(rh,x)  $dev(rh,halfx)
+set dev(rh,y)  [expr {$base + $dev(rh,halfy)}]
+
+set dev(mh,x)  [expr {2 * $dev(rh,halfx) + $gap + $column}]
+set dev(mdp,x) $dev(mh,x)
+set dev(mdn,x) $dev(mh,x)
+set dev(mdn,y) [expr {$base + $dev(mdn,halfy)}]
+set dev(mdp,y) [expr {$dev(mdn,y) + $dev(mdn,halfy) + $gap + $dev(mdp,halfy)}]
+set dev(mh,y)  [expr {$dev(mdp,y) + $dev(mdp,halfy) + $gap + $dev(mh,halfy)}]
+
+set dev(m5,x)  [expr {$dev(mh,x) + $column + $gap + $dev(m5,halfx)}]
+set dev(m5,y)  [expr {$base + $dev(m5,halfy)}]
+set dev(m4,x)  [expr {$dev(m5,x) - $dev(m5,halfx) + $dev(m4,halfx)}]
+set dev(m4,y)  [expr {$dev(m5,y) + $dev(m5,halfy) + $gap + $dev(m4,halfy)}]
+
+set gate_x     [expr {$dev(m5,x) + $dev(m5,halfx) + 0.2}]
+set dev(rf,x)  [expr {$gate_x + $gap + $dev(rf,halfx)}]
+set dev(rf,y)  [expr {$base + $dev(rf,halfy)}]
+set tie_x      [expr {$dev(rf,x) + $dev(rf,ringx) + 0.1}]
+
+set top 0
+foreach name {rh mh m4 rf} {
+    set top [expr {max($top, $dev($name,y) + $dev($name,halfy))}]
+}
+set g_y      [expr {$top + 0.5}]
+set vgb_y    [expr {$g_y + $channel}]
+set cap_top  [expr {$vgb_y + $channel}]
+
+# CC ends short of the g stack, and CF starts past it over the CF tie
+set dev(cc,x) [expr {min($dev(cc,halfx), $dev(m4,x) - 0.8 - $dev(cc,halfx))}]
+set dev(cc,y) [expr {$cap_top - $dev(cc,halfy)}]
+set dev(cf,x) [expr {max($tie_x + 0.3, $dev(m4,x) + 0.8 + 2 * $dev(cf,halfx)) \
+    - $dev(cf,halfx)}]
+set dev(cf,y) [expr {$cap_top - $dev(cf,halfy)}]
+
+set bnf_x    [expr {max($dev(rf,x) + $dev(rf,halfx), $dev(cf,x) + $dev(cf,halfx)) + 1.0}]
+set left     [expr {min(0, $dev(cc,x) - $dev(cc,halfx))}]
+set right    [expr {$bnf_x + 0.82}]
+
+foreach name {rh mh mdp mdn m4 m5 rf cc cf} {
+    place $name
+}
+
+# -----------------------------------------------------------------------------
+# Supply rails, vss on Metal2 under vdd on Metal3
+# -----------------------------------------------------------------------------
+
+rect m2 $left 0 $right $rail
+rect m3 $left 0 $right $rail
+set rail_x [expr {($left + $right) / 2.0}]
+
+# -----------------------------------------------------------------------------
+# M5 sink, even stripes to vss and odd stripes to anode
+# -----------------------------------------------------------------------------
+
+set x5 $dev(m5,x)
+set y5 $dev(m5,y)
+set s5 $dev(m5,stripe)
+strap m5 1 [expr {$y5 + $s5 - 0.45}] [expr {$y5 + $s5 - 0.15}]
+strap m5 0 [expr {$y5 - $s5 + 0.15}] [expr {$y5 - $s5 + 0.45}]
+rect m2 [expr {[stripe m5 0] - 0.13}] 0 [expr {[stripe m5 $dev(m5,ng)] + 0.13}] \
+    [expr {$y5 - $s5 + 0.55}]
+foreach side {-1 1} {
+    ring_via [expr {$x5 + $side * ($dev(m5,ringx) - 1.0)}] [expr {$y5 - $dev(m5,ringy)}] down
+}
+
+# Both gate bars leave through the open right side of the ring
+set gate5 $dev(m5,gate)
+foreach side {-1 1} {
+    rect m1 [stripe m5 0] [expr {$y5 + $side * $gate5 - 0.08}] \
+        [expr {$gate_x + 0.15}] [expr {$y5 + $side * $gate5 + 0.08}]
+}
+vbar m1 $gate_x [expr {$y5 - $gate5 - 0.08}] $g_y $wire
+
+# -----------------------------------------------------------------------------
+# M4 follower, even stripes to vdd and odd stripes to anode
+# -----------------------------------------------------------------------------
+
+set x4 $dev(m4,x)
+set y4 $dev(m4,y)
+set s4 $dev(m4,stripe)
+strap m4 1 [expr {$y4 - $s4 + 0.15}] [expr {$y4 - $s4 + 0.45}]
+strap m4 0 [expr {$y4 + $s4 - 0.45}] [expr {$y4 + $s4 - 0.15}]
+
+# anode straight down from the M4 sources to the M5 drains
+set anode_y1 [expr {$y4 - $s4 + 0.3}]
+set anode_y2 [expr {$y5 + $s5 - 0.3}]
+vbar m2 $x4 $anode_y2 $anode_y1 $strap
+
+# vdd riser from the drain strap to the rail
+set vdd4_x [stripe m4 [expr {$dev(m4,ng) / 2 * 2}]]
+stack 2 3 $vdd4_x [expr {$y4 + $s4 - 0.3}]
+vbar m3 $vdd4_x $rail_y [expr {$y4 + $s4 - 0.3}] $supply
+
+# M4 ring joins the M5 ring below it
+foreach side {-1 1} {
+    vbar m1 [expr {$x4 + $side * ($dev(m4,ringx) - 0.5)}] \
+        [expr {$y5 + $dev(m5,ringy) - 0.08}] [expr {$y4 - $dev(m4,ringy) + 0.08}] $wire
+}
+
+# Gate leaves through the open top of the ring and climbs to CC
+vbar m1 $x4 [expr {$y4 + $dev(m4,gate)}] $g_y $wire
+stack 1 5 $x4 $g_y
+hwire m5 $dev(cc,x) $x4 $g_y 0.5
+
+# -----------------------------------------------------------------------------
+# Hold column, MH over the MDP and MDN driver
+# -----------------------------------------------------------------------------
+
+set xh $dev(mh,x)
+set yh $dev(mh,y)
+set sh $dev(mh,stripe)
+set vdd_x [expr {$xh - $column + 0.2}]
+
+# MH drain (middle stripe) to g, sources (outer stripes) to vgb
+strap mh 1 [expr {$yh + $sh - 0.45}] [expr {$yh + $sh - 0.15}]
+vwire m2 $xh [expr {$yh + $sh - 0.3}] $g_y $wire
+strap mh 0 [expr {$yh - $sh + 0.15}] [expr {$yh - $sh + 0.45}]
+set vgb_x [stripe mh 0]
+stack 2 3 $vgb_x [expr {$yh - $sh + 0.3}]
+vwire m3 $vgb_x [expr {$yh - $sh + 0.3}] $vgb_y $wire
+
+# holdb from the MH gate to the MDP and MDN drains
+set hold_x [stripe mdp 1]
+set hold_y [expr {$yh - $dev(mh,ringy) - 0.4}]
+vbar m1 $xh $hold_y [expr {$yh - $dev(mh,gate)}] $wire
+stack 1 2 $xh $hold_y
+hwire m2 $xh $hold_x $hold_y $wire
+vwire m2 $hold_x $hold_y [expr {$dev(mdn,y) - 0.1}] 0.26
+foreach name {mdp mdn} {
+    stripe_via [stripe $name 1] $dev($name,y)
+}
+
+# boot_dis joins the MDP and MDN gates
+set boot_y1 [expr {$dev(mdn,y) + $dev(mdn,gate)}]
+set boot_y2 [expr {$dev(mdp,y) - $dev(mdp,gate)}]
+vbar m1 $xh $boot_y1 $boot_y2 $wire
+set boot_y [expr {($boot_y1 + $boot_y2) / 2.0}]
+
+# The unused gate pads of the single-finger devices are below the Metal1
+# minimum area, so widen them
+rect m1 [expr {$xh - 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) - 0.08}] \
+    [expr {$xh + 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) + 0.08}]
+rect m1 [expr {$xh - 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) - 0.08}] \
+    [expr {$xh + 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) + 0.08}]
+
+# MDP source to the vdd riser, MDN source to the vss rail
+set source_x [stripe mdp 0]
+stripe_via $source_x $dev(mdp,y)
+hwire m2 $vdd_x $source_x $dev(mdp,y) $wire
+stack 2 3 $vdd_x $dev(mdp,y)
+set source_x [stripe mdn 0]
+stripe_via $source_x $dev(mdn,y)
+vwire m2 $source_x [expr {$dev(mdn,y) + 0.1}] $rail_y 0.26
+
+# MH and MDP rings to vdd, MDN ring to vss
+set ring_y [expr {$yh + $sh - 0.3}]
+set ring_x [ring_via [expr {$xh - $dev(mh,ringx)}] $ring_y left]
+hwire m2 $vdd_x $ring_x $ring_y $wire
+stack 2 3 $vdd_x $ring_y
+ring_via [expr {$xh - $dev(mdp,ringx)}] $dev(mdp,y) left
+vbar m3 $vdd_x $rail_y [expr {$yh + $sh}] 0.4
+set ring_y [ring_via $xh [expr {$dev(mdn,y) - $dev(mdn,ringy)}] down]
+vwire m1 $xh $ring_y $rail_y $wire
+stack 1 2 $xh $rail_y
+
+# -----------------------------------------------------------------------------
+# Resistors
+# -----------------------------------------------------------------------------
+
+chain rh
+chain rf
+
+# RH ends to vgb and the g hub
+set rh_top [expr {$dev(rh,y) + $dev(rh,term)}]
+set rh_vgb [segment rh 1]
+set rh_g   [segment rh [expr {$dev(rh,count) - 2}]]
+stack 1 2 $rh_g $rh_top
+vwire m2 $rh_g $rh_top $g_y $wire
+hwire m2 $rh_g $x4 $g_y $wire
+stack 1 3 $rh_vgb $rh_top
+vwire m3 $rh_vgb $rh_top $vgb_y $wire
+hwire m3 $rh_vgb $vgb_x $vgb_y $wire
+
+# RF ends to the bnf line and vbnf
+set rf_top  [expr {$dev(rf,y) + $dev(rf,term)}]
+set rf_bnf  [segment rf 1]
+set rf_vbnf [segment rf [expr {$dev(rf,count) - 2}]]
+stack 1 2 $gate_x $g_y
+hwire m2 $gate_x $bnf_x $g_y $wire
+stack 1 2 $rf_bnf $rf_top
+vwire m2 $rf_bnf $rf_top $g_y $wire
+stack 1 2 $rf_vbnf $rf_top
+
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+# CF top plate (bnf) leaves on TopMetal1 to the right and drops to the bnf
+# line. The strip crosses the MIM edge at right angles, because a TopMetal1
+# edge alongside the MIM must keep 0.6 um from it (MIM.e).
+vwire m2 $bnf_x $g_y $dev(cf,y) $wire
+stack 2 5 $bnf_x $dev(cf,y)
+topvia $bnf_x $dev(cf,y)
+hwire m6 $dev(cf,x) $bnf_x $dev(cf,y) 1.64
+
+# CF bottom plate (vss) drops onto the right side of the RF ring, in the
+# plate margin outside the MIM
+ring_via [expr {$dev(rf,x) + $dev(rf,ringx)}] $dev(rf,y) right
+stack 1 5 $tie_x $dev(rf,y)
+vwire m5 $tie_x $dev(rf,y) $dev(cf,y) 0.5
+
+# -----------------------------------------------------------------------------
+# Ports, in the order of the schematic
+# -----------------------------------------------------------------------------
+
+port_label vdd      m3 $rail_x $rail_y 1
+port_label vss      m2 $rail_x $rail_y 2
+port_label in       m6 $dev(cc,x) $dev(cc,y) 3
+port_label anode    m2 $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] 4
+port_label vgb      m3 $rh_vgb $vgb_y 5
+port_label vbnf     m2 $rf_vbnf $rf_top 6
+port_label boot_dis m1 $xh $boot_y 7
+
+# -----------------------------------------------------------------------------
+# Write the GDS
+# -----------------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+gds write build/layout/follower.gds
+quit -noprompt

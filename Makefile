@@ -5,7 +5,7 @@
 CELLS    := amplifier follower feedback bias
 CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES  := chain ac_high ac_low ac_high_noboot loop_high loop_low loop_ref \
-            noise_high thd_high offset power headroom startup step_tail
+            noise_high thd_high offset power headroom linearity startup step_tail
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -16,7 +16,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts pictures results test signoff check clean
+.PHONY: all setup netlists layouts pictures results crossings test signoff check clean
 
 all: netlists layouts
 
@@ -26,9 +26,10 @@ all: netlists layouts
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Netlists
@@ -66,7 +67,7 @@ pictures: $(GDS)
 
 # signoff sim exits 1 on a missed row, so the loop goes on and the table
 # shows the miss
-results: setup netlists
+results: setup netlists layouts
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/coolbeam.toml $$bench --corner tt | sed -n 1p; done
 	@echo
@@ -76,6 +77,19 @@ results: setup netlists
 	  test -f build/signoff/coolbeam.sim.$$bench/spec/table.md || { echo "$$bench gave no table" >&2; exit 1; }; \
 	  grep -v -e '^| Row' -e '^|---' -e 'not measured' build/signoff/coolbeam.sim.$$bench/spec/table.md \
 	    | sed "s/^/| $$bench /"; done
+
+# -----------------------------------------------------------------------------
+# Crossings of the operating ranges, run once outside CI
+# -----------------------------------------------------------------------------
+
+CROSSING_BENCHES := ac_high ac_low loop_high loop_low loop_ref headroom linearity startup
+
+crossings: netlists layouts
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.txt || true; \
+	  grep -q "^$$bench " build/crossings/$$bench.txt || { echo "$$bench gave no figures" >&2; exit 1; }; \
+	  grep "^$$bench " build/crossings/$$bench.txt; done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

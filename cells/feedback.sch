@@ -42,7 +42,7 @@ C {lab_pin.sym} 200 0 0 0 {name=lMDN_g sig_type=std_logic lab=range}
 C {lab_pin.sym} 240 30 0 1 {name=lMDN_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=lMDN_b sig_type=std_logic lab=vss}
 T {switch driver pull-down} 250 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 600 0 0 {name=MSP l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.56p as=6.36p pd=25.52u ps=38.12u
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 600 0 0 {name=MSP l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=6.08p as=8.48p pd=33.52u ps=50.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 630 0 1 {name=lMSP_d sig_type=std_logic lab=br}
 C {lab_pin.sym} 200 600 0 0 {name=lMSP_g sig_type=std_logic lab=range}

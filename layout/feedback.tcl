@@ -24,7 +24,7 @@ set cl_l        8.0
 set ms_w        60.0
 set ms_ng       12
 set ms_l        0.3
-set msp_w       24.0
+set msp_w       32.0
 set msp_ng      4
 set msp_l       0.13
 set mdp_w       2.0

@@ -94,7 +94,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, run
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. CI runs on 8 cores took 47 s to 62 s of wall time over four clean-clone runs (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run on 8 cores with an empty HOME took 306 s of wall time on 2026-12-22 (the target is 30 minutes).
 
 The crossings of the operating ranges are run once, outside CI, with `make crossings` (doc/corners.rst). The layout pictures in doc/ are made by `make pictures`.
 

@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 400 0 0 {name=lM3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 430 0 1 {name=lM3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=lM3_b sig_type=std_logic lab=vss}
 T {load, 50 times the 10 uA bench diode, 1 um for output resistance} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MCL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 -30 0 1 {name=lMCL_d sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 0 0 0 {name=lMCL_g sig_type=std_logic lab=vcl}

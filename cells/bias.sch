@@ -137,7 +137,7 @@ C {lab_pin.sym} 930 -30 0 1 {name=lMCR_d sig_type=std_logic lab=vcd}
 C {lab_pin.sym} 890 0 0 0 {name=lMCR_g sig_type=std_logic lab=vcd}
 C {lab_pin.sym} 930 30 0 1 {name=lMCR_s sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 930 0 0 1 {name=lMCR_b sig_type=std_logic lab=vss}
-T {clamp replica, 40 times the clamp width} 940 40 0 0 0.2 0.2 {}
+T {clamp replica, 10 times the clamp width} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 910 200 0 0 {name=RCL w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 910 170 0 0 {name=lRCL_p sig_type=std_logic lab=vcd}
 C {lab_pin.sym} 910 230 0 0 {name=lRCL_m sig_type=std_logic lab=vcl}

@@ -43,7 +43,7 @@ Each block's shortest benches were run once, outside CI, at the crossings that t
      - 85 C
      - wcs
 
-The run is ``make crossings``, which calls ``signoff sim crossings/crossings.toml BENCH`` for ac_high, ac_low, loop_high, loop_low, loop_ref, headroom, linearity and startup and writes build/crossings/BENCH.txt. It was made on 2026-12-22 with the transmission gate as it is now, and its figures are given in the following table. The amplifier, the follower and the feedback network were extracted.
+The run is ``make crossings``, which calls ``signoff sim crossings/crossings.toml BENCH`` for ac_high, ac_low, loop_high, loop_low, loop_ref, headroom, linearity and startup and writes build/crossings/BENCH.txt. It was made on 2026-12-22 with the circuit as it is now, and its figures are given in the following table. The amplifier, the follower and the feedback network were extracted.
 
 .. list-table::
    :header-rows: 1
@@ -55,37 +55,37 @@ The run is ``make crossings``, which calls ``signoff sim crossings/crossings.tom
      - ff_hot_wcs
      - Limit
    * - High-range bandwidth (MHz)
-     - 95.1
-     - 95.5
-     - 81.1
-     - 82.8
+     - 94.7
+     - 95.0
+     - 80.7
+     - 82.5
      - at least 60
    * - High-range transimpedance, ac_high (kOhm)
-     - 22.20
-     - 22.87
-     - 27.93
-     - 28.07
+     - 22.19
+     - 22.84
+     - 27.91
+     - 28.05
      - 21.25 to 28.75
    * - Low-range bandwidth (MHz)
-     - 248.7
-     - 240.1
-     - 209.5
-     - 215.7
+     - 248.3
+     - 239.5
+     - 209.1
+     - 215.3
      - at least 150
    * - Low-range transimpedance, ac_low (kOhm)
      - 2.202
-     - 2.264
-     - 2.792
+     - 2.263
+     - 2.791
      - 2.802
      - 2.125 to 2.875
    * - Phase margin, high range (deg)
      - 70.3
-     - 62.7
-     - 68.2
-     - 67.5
+     - 63.0
+     - 68.3
+     - 67.6
      - at least 55
    * - Phase margin, low range (deg)
-     - 69.3
+     - 69.2
      - 65.9
      - 68.1
      - 67.5
@@ -109,16 +109,16 @@ The run is ``make crossings``, which calls ``signoff sim crossings/crossings.tom
      - -19.7
      - at least 0 at ss_cold
    * - Cascode margin (mV)
-     - 272.9
-     - 30.6
-     - 157.4
-     - 12.6
+     - 273.2
+     - 31.7
+     - 157.3
+     - 13.2
      - at least 0 at ff_hot
    * - Low-range linearity spread (%)
-     - 1.76
-     - 1.04
+     - 1.75
+     - 1.02
      - 1.21
-     - 0.38
+     - 0.37
      - at most 5
    * - Low-range switch share at 29 uA (%)
      - 2.20
@@ -133,4 +133,4 @@ The run is ``make crossings``, which calls ``signoff sim crossings/crossings.tom
      - 1.28
      - at most 20
 
-Every row holds at every crossing. The sink margin is negative at the three hot crossings, as at ss_hot and ff_hot, because the sink's knee grows with the thermal voltage (doc/failures.rst, note 13). The sink row is stated at ss_cold, where ss_cold_bcs holds 21.4 mV. The high-range transimpedance at ff_hot_wcs, 28.07 kOhm, is the closest figure to its limit, 2.4% under 28.75 kOhm, because the rppd tolerance and its temperature coefficient add there.
+Every row holds at every crossing. The sink margin is negative at the three hot crossings, as at ss_hot and ff_hot, because the sink's knee grows with the thermal voltage (doc/failures.rst, note 13). The sink row is stated at ss_cold, where ss_cold_bcs holds 21.4 mV. The high-range transimpedance at ff_hot_wcs, 28.05 kOhm, is the closest figure to its limit, 2.4% under 28.75 kOhm, because the rppd tolerance and its temperature coefficient add there.

@@ -104,7 +104,7 @@ The first circuit was run at the five corners, and the plan was revised for each
    * - R14, R20, R21
      - At ff_hot M1 is in triode in the dark and the 150 mV swing does not fit (cascode margin -78.7 mV, THD -50.4 dBc). Narrowing M1 helps ff_hot but lowers IN at ss_cold.
      - blocks a row
-     - M2 is 660 um in weak inversion, M1 55 um at 0.55 mA, and VBC comes from a second replica at M1's density. Both ends were closed together in the headroom bench: cascode margin +13.6 mV at ff_hot, IN 0.360 V at ss_cold, THD -67.4 dBc at ff_hot and -62.9 dBc at worst (ss_hot).
+     - M2 is 660 um in weak inversion, M1 55 um at 0.55 mA, and VBC comes from a second replica at M1's density. Both ends were closed together in the headroom bench: cascode margin +14.4 mV at ff_hot, IN 0.360 V at ss_cold, THD -66.8 dBc at ff_hot and -63.3 dBc at worst (ss_hot).
      - headroom (cascode_swing, m1_margin_mv, m2_margin_mv), thd_high at ff_hot
    * - R15
      - VBC from a lone diode does not track M1.
@@ -119,17 +119,17 @@ The first circuit was run at the five corners, and the plan was revised for each
    * - R17, R24
      - The NMOS switch alone makes the low range nonlinear: +59% incremental transimpedance at ff_hot, +22% at tt.
      - blocks a row
-     - Transmission gate of a 60 um NMOS at 0.3 um and a 32 um PMOS. The spread is at most 2.7% (ss_hot) and the switch takes at most 3.13% of its branch at 29 uA, 3.02% at the ff_hot_low crossing.
+     - Transmission gate of a 60 um NMOS at 0.3 um and a 32 um PMOS. The spread is at most 2.69% (ss_hot) and the switch takes at most 3.13% of its branch at 29 uA, 3.02% at the ff_hot_low crossing.
      - linearity (linearity_low, linearity_high, switch_share), chain, ac_low
    * - R18, R22
      - Bandwidth margin: 60.8 MHz and 141.2 MHz at ss_cold as schematic.
      - blocks a row
-     - Amplifier at 0.55 mA, a follower sink with output resistance, Cf_h of 38 fF against the drawn resistor and Cf_l of 97 fF. The slowest corner is ss_hot with 75.9 MHz and 199.6 MHz extracted, the high-range margin is 61.3 deg at ff_hot, and the power is 1.63 mW at tt.
+     - Amplifier at 0.55 mA, a follower sink with output resistance, Cf_h of 38 fF against the drawn resistor and Cf_l of 97 fF. The slowest corner is ss_hot with 75.6 MHz and 199.2 MHz extracted, the high-range margin is 61.5 deg at ff_hot, and the power is 1.63 mW at tt.
      - ac_high, ac_low, loop_high, loop_low at every corner; power
    * - R19, R23
      - Overload: IN falls to -0.23 V at tt and the follower gate reaches 1.47 V.
      - risks reliability
-     - Forward diode in the bench photodiode, and a 1 um NMOS clamp on IN whose gate sits 0.1 V under a replica of the dark IN. Lowest IN 7 mV at ss_cold, follower gate at least 0.18 V under VDD, recovery within 0.49 us.
+     - Forward diode in the bench photodiode, and a 4 um NMOS clamp on IN whose gate sits 0.1 V under a replica of the dark IN. Lowest IN 0.119 V at ss_cold, follower gate at least 0.27 V under VDD, recovery within 0.37 us.
      - chain (overload_in, overload_gate)
    * - R25
      - Crossing ff_hot_low (fast, 1.08 V, 85 C): the PMOS half of the gate has only OUT as Vsg, and the switch took 3.35% of its branch at 29 uA.

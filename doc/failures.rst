@@ -27,7 +27,7 @@ The first headroom bench read the sink copy's saturated current at fixed times o
 5 Stack at ff_hot
 =================
 
-At ff_hot, M1 is in triode in the dark, so the amplifier's gain falls 1 dB only 71 mV above dark OUT (cascode margin -78.7 mV) and THD rises to -50.4 dBc. M1 and M2 share the headroom at one current density, and widening both together does not help. M2 is now 660 um in weak inversion at 12 times the width of M1, and VBC comes from a replica at M1's density. The cascode margin is +13.6 mV at ff_hot and THD -67.4 dBc there (extracted). By the 2% knee rule M1 still sits 81 mV inside its knee at ff_hot, because a VBC that saturates M1 leaves the 150 mV swing 63 mV short (note 12).
+At ff_hot, M1 is in triode in the dark, so the amplifier's gain falls 1 dB only 71 mV above dark OUT (cascode margin -78.7 mV) and THD rises to -50.4 dBc. M1 and M2 share the headroom at one current density, and widening both together does not help. M2 is now 660 um in weak inversion at 12 times the width of M1, and VBC comes from a replica at M1's density. The cascode margin is +14.4 mV at ff_hot and THD -66.8 dBc there (extracted). By the 2% knee rule M1 still sits 81 mV inside its knee at ff_hot, because a VBC that saturates M1 leaves the 150 mV swing 63 mV short (note 12).
 
 6 Sink in triode
 ================
@@ -37,17 +37,17 @@ The follower sink M5 carries about 0.8 mA at 0.5 um length and is in moderate in
 7 NMOS switch in the low range
 ==============================
 
-The low-range switch is an NMOS whose gate drive is VDD minus OUT. At ff_hot OUT sits at 0.88 V, so the switch takes 30% of the branch voltage at full scale and the incremental low-range transimpedance rises by 59% from 1 uA to 29 uA (22% at tt). The switch is now a transmission gate, and the spread is at most 2.7% at every corner.
+The low-range switch is an NMOS whose gate drive is VDD minus OUT. At ff_hot OUT sits at 0.88 V, so the switch takes 30% of the branch voltage at full scale and the incremental low-range transimpedance rises by 59% from 1 uA to 29 uA (22% at tt). The switch is now a transmission gate, and the spread is at most 2.69% at every corner.
 
 8 Bandwidth at ss_cold
 ======================
 
-With gm1 at about 2.6 mS the high range reaches only 60.8 MHz and the low range 141.2 MHz at ss_cold, as schematic, which leaves nothing for extraction. The amplifier now runs at 0.55 mA, the follower keeps its gain with a longer sink, and the peaking capacitors were trimmed. The slowest corner is ss_hot with 75.9 MHz and 199.6 MHz, extracted.
+With gm1 at about 2.6 mS the high range reaches only 60.8 MHz and the low range 141.2 MHz at ss_cold, as schematic, which leaves nothing for extraction. The amplifier now runs at 0.55 mA, the follower keeps its gain with a longer sink, and the peaking capacitors were trimmed. The slowest corner is ss_hot with 75.6 MHz and 199.2 MHz, extracted.
 
 9 Overload
 ==========
 
-During a ten-times overload IN falls to -0.23 V at tt, and on recovery the follower gate reaches 1.47 V, above the supply and the oxide rating. The bench photodiode had no forward junction and the front end had no clamp. The photodiode now carries its forward diode, and a clamp on IN holds it from below. The lowest IN is 7 mV at ss_cold, and the follower gate stays at least 0.18 V under VDD.
+During a ten-times overload IN falls to -0.23 V at tt, and on recovery the follower gate reaches 1.47 V, above the supply and the oxide rating. The bench photodiode had no forward junction and the front end had no clamp. The photodiode now carries its forward diode, and a clamp on IN holds it from below. With a 4 um clamp the lowest IN is 0.119 V at ss_cold, and the follower gate stays at least 0.27 V under VDD.
 
 10 Short sink and the follower gain
 ===================================
@@ -77,10 +77,15 @@ The amplifier copies that read M1's and M2's knees first broke the bench in thre
 15 Bandwidth lost to the drawn feedback resistor
 ================================================
 
-With the amplifier and the follower extracted the high range kept 75.9 MHz at ss_cold, but with the feedback network drawn it fell to 67.1 MHz there, while the high-range margin at ff_hot rose from 62 deg to 66 deg. The drawn 25 kOhm resistor, four rppd segments with their heads and straps, adds its own distributed capacitance, which acts with the peaking capacitor. Cf_h was trimmed from 5.75 um to 5 um square, which gives 75.9 MHz at ss_hot and 61.3 deg at ff_hot.
+With the amplifier and the follower extracted the high range kept 75.9 MHz at ss_cold, but with the feedback network drawn it fell to 67.1 MHz there, while the high-range margin at ff_hot rose from 62 deg to 66 deg. The drawn 25 kOhm resistor, four rppd segments with their heads and straps, adds its own distributed capacitance, which acts with the peaking capacitor. Cf_h was trimmed from 5.75 um to 5 um square, which gave 75.9 MHz at ss_hot and 61.3 deg at ff_hot.
 
 16 Switch share at a crossing
 =============================
 
 At fast, hot and 1.08 V the dark OUT is 0.57 V, so the PMOS half of the transmission gate has little Vsg and the NMOS half little Vgs. The switch took 3.35% of its branch at 29 uA, over the project's limit of a thirtieth. The PMOS half was widened from 24 um to 32 um (3.02%), and the corner was added to the project's configuration as ff_hot_low.
+
+17 Clamp too weak
+=================
+
+The first clamp was 1 um wide. In the ten-times overload it let IN fall from 0.36 V to 7 mV at ss_cold before it carried the missing current, and the follower gate followed IN down by 0.27 V through Cc and rose to 0.90 V on recovery. The clamp is now 4 um wide. IN then stops at 0.119 V at ss_cold, the gate stays at least 0.27 V under VDD, and recovery takes at most 0.37 us. The dark offset and THD did not move beyond their run-to-run spread.
 

@@ -10,7 +10,7 @@
 set size(M1)  {  5.5      10       0.13 }
 set size(M2)  { 11        60       0.13 }
 set size(M3)  {  5        10       1.0  }
-set size(MCL) {  1         1       0.13 }
+set size(MCL) {  4         1       0.13 }
 
 # -----------------------------------------------------------------------------
 # Generator geometry and spacings (um)

@@ -45,40 +45,40 @@ The amplifier, the follower and the feedback network are drawn in Magic (layout/
 
 | Row | Bench | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| High-range bandwidth | ac_high | at least 60 MHz | 75.9 MHz | ss_hot | extracted | met |
-| Low-range bandwidth | ac_low | at least 150 MHz | 199.6 MHz | ss_hot | extracted | met |
-| THD, 4 MHz, 6 uA peak-to-peak | thd_high | at most -40 dBc | -62.9 dBc | ss_hot | extracted | met |
-| Input noise, 1 kHz to 60 MHz | noise_high | at most 20 nA | 10.2 nA | ff_hot_low | extracted | met |
-| Phase margin, high range | loop_high | at least 55 deg | 61.3 deg | ff_hot | extracted | met |
-| Phase margin, low range | loop_low | at least 55 deg | 65.1 deg | ff_hot | extracted | met |
-| Dark OUT - REF, high range | offset | within 15 mV | 5.51 mV | tt, 30 samples | extracted | met |
-| Dark OUT - REF, low range | offset | within 15 mV | 5.56 mV | tt, 30 samples | extracted | met |
+| High-range bandwidth | ac_high | at least 60 MHz | 75.6 MHz | ss_hot | extracted | met |
+| Low-range bandwidth | ac_low | at least 150 MHz | 199.2 MHz | ss_hot | extracted | met |
+| THD, 4 MHz, 6 uA peak-to-peak | thd_high | at most -40 dBc | -63.3 dBc | ss_hot | extracted | met |
+| Input noise, 1 kHz to 60 MHz | noise_high | at most 20 nA | 10.3 nA | ff_hot_low | extracted | met |
+| Phase margin, high range | loop_high | at least 55 deg | 61.5 deg | ff_hot | extracted | met |
+| Phase margin, low range | loop_low | at least 55 deg | 65.0 deg | ff_hot | extracted | met |
+| Dark OUT - REF, high range | offset | within 15 mV | 5.09 mV | tt, 30 samples | extracted | met |
+| Dark OUT - REF, low range | offset | within 15 mV | 5.52 mV | tt, 30 samples | extracted | met |
 | Supply power | power | at most 4 mW | 1.63 mW | tt | extracted | met |
 | Reverse bias IN - ANODE | headroom | at least 0.25 V | 0.262 V | ss_cold | extracted | met |
 | Sink margin | headroom | at least 0 mV | 23.7 mV | ss_cold | extracted | met |
-| Cascode margin | headroom | at least 0 mV | 13.6 mV | ff_hot | extracted | met |
-| High-range transimpedance, tt | chain | 23.75 kOhm to 26.25 kOhm | 25.12 kOhm | tt | extracted | met |
-| Low-range transimpedance, tt | chain | 2.375 kOhm to 2.625 kOhm | 2.522 kOhm | tt | extracted | met |
-| High-range transimpedance | chain | 21.25 kOhm to 28.75 kOhm | 22.56 kOhm to 27.69 kOhm | ff_cold, ss_hot | extracted | met |
-| Low-range transimpedance | chain | 2.125 kOhm to 2.875 kOhm | 2.258 kOhm to 2.788 kOhm | ff_cold, ss_hot | extracted | met |
+| Cascode margin | headroom | at least 0 mV | 14.4 mV | ff_hot | extracted | met |
+| High-range transimpedance, tt | chain | 23.75 kOhm to 26.25 kOhm | 25.10 kOhm | tt | extracted | met |
+| Low-range transimpedance, tt | chain | 2.375 kOhm to 2.625 kOhm | 2.521 kOhm | tt | extracted | met |
+| High-range transimpedance | chain | 21.25 kOhm to 28.75 kOhm | 22.55 kOhm to 27.65 kOhm | ff_cold, ss_hot | extracted | met |
+| Low-range transimpedance | chain | 2.125 kOhm to 2.875 kOhm | 2.258 kOhm to 2.787 kOhm | ff_cold, ss_hot | extracted | met |
 | Replica phase margin | loop_ref | at least 55 deg | 88.6 deg | ff_hot | extracted | met |
 | Start-up | startup | at most 20 us | 1.15 us | ff_cold | extracted | met |
-| High-range bandwidth, stretch | ac_high | at least 90 MHz | 75.9 MHz | ss_hot | extracted | missed (stretch) |
-| THD, stretch | thd_high | at most -50 dBc | -62.9 dBc | ss_hot | extracted | met (stretch) |
-| Bandwidth with the bootstrap held | ac_high_noboot | reported | 45.7 MHz | ss_cold | extracted | reported |
+| High-range bandwidth, stretch | ac_high | at least 90 MHz | 75.6 MHz | ss_hot | extracted | missed (stretch) |
+| THD, stretch | thd_high | at most -50 dBc | -63.3 dBc | ss_hot | extracted | met (stretch) |
+| Bandwidth with the bootstrap held | ac_high_noboot | reported | 45.6 MHz | ss_cold | extracted | reported |
 | Diffusion tail 1 us after a step | step_tail | reported | 0.022 % | ss_cold | extracted | reported |
 
 The rows of the project's own configuration are given in the following table, from the same run.
 
 | Row | Bench | Limit | Worst | Corner |
 |---|---|---|---|---|
-| High-range linearity spread, 0.2 uA to 5.8 uA | linearity | at most 5 % | 0.39 % | ss_hot |
-| Low-range linearity spread, 1 uA to 29 uA | linearity | at most 5 % | 2.70 % | ss_hot |
+| High-range linearity spread, 0.2 uA to 5.8 uA | linearity | at most 5 % | 0.37 % | ss_hot |
+| Low-range linearity spread, 1 uA to 29 uA | linearity | at most 5 % | 2.69 % | ss_hot |
 | Low-range switch share at 29 uA | linearity | at most 3.33 % | 3.13 % | ss_hot |
-| Lowest IN during a ten-times overload | chain | at least -0.3 V | 7 mV | ss_cold |
-| Highest follower gate over VDD | chain | at most 0.1 V | -0.18 V | ss_cold |
+| Lowest IN during a ten-times overload | chain | at least -0.3 V | 0.119 V | ss_cold |
+| Highest follower gate over VDD | chain | at most 0.1 V | -0.27 V | ss_cold |
 
-The loop benches also print the margins with the bootstrap held (pm_noboot_deg): at least 74.5 deg in the high range (ff_hot) and 78.5 deg in the low range (ff_hot_low). After the ten-times overload OUT is back within 5 mV of dark within 0.49 us (ss_hot). The headroom bench prints the margins of M1 and M2 above their 2% knees at every corner. M1 sits 81 mV to 102 mV inside its knee and M2 keeps 245 mV to 477 mV, as recorded in doc/failures.rst.
+The loop benches also print the margins with the bootstrap held (pm_noboot_deg): at least 74.5 deg in the high range (ff_hot) and 78.5 deg in the low range (ff_hot_low). After the ten-times overload OUT is back within 5 mV of dark within 0.37 us (ss_hot). The headroom bench prints the margins of M1 and M2 above their 2% knees at every corner. M1 sits 81 mV to 102 mV inside its knee and M2 keeps 245 mV to 477 mV, as recorded in doc/failures.rst.
 
 The analog configurations amplifier, follower and feedback each simulate one drawn block with the others as schematics. Their rows are met by the figures but stay open in signoff/pending, because signoff holds them open while the other cells have no layout. The model, the range-control logic and its flow are not built yet, so their rows are not measured. Every open row stands in signoff/pending with its figure and reason, and CI prints that list.
 

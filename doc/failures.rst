@@ -87,5 +87,5 @@ At fast, hot and 1.08 V the dark OUT is 0.57 V, so the PMOS half of the transmis
 17 Clamp too weak
 =================
 
-The first clamp was 1 um wide. In the ten-times overload it let IN fall from 0.36 V to 7 mV at ss_cold before it carried the missing current, and the follower gate followed IN down by 0.27 V through Cc and rose to 0.90 V on recovery. The clamp is now 4 um wide. IN then stops at 0.119 V at ss_cold, the gate stays at least 0.27 V under VDD, and recovery takes at most 0.37 us. The dark offset and THD did not move beyond their run-to-run spread.
+The first clamp was 1 um wide. In the ten-times overload it let IN fall from 0.36 V to 7 mV at ss_cold before it carried the missing current, and the follower gate followed IN down by 0.27 V through Cc and rose to 0.90 V on recovery. The clamp is now 4 um wide. IN then stops at 0.119 V at ss_cold, the gate stays at least 0.27 V under VDD, and recovery takes at most 0.37 us. The largest dark offset of the 30 samples went from 5.56 mV to 5.52 mV, and THD at ff_hot from -67.3 dBc to -66.8 dBc.
 

@@ -62,7 +62,7 @@ The anode first sat 50 mV to 70 mV above the divider tap at ss_cold. The replica
 12 M1 inside its knee
 =====================
 
-By the 2% knee rule of the headroom bench, M1 sits 81 mV to 102 mV inside its knee at every corner, because the knee of a minimum-length PMOS at this density lies near 0.27 V of Vsd. Lowering VBC (a narrower M1S) gives M1 +37 mV at ff_hot but drops the cascode margin to -63 mV, so the stack cannot hold both. The gain in the dark is 24 dB to 27 dB instead of about 30 dB. The cascode row, THD and the bandwidth rows are met at every corner.
+By the 2% knee rule of the headroom bench, M1 sits 81 mV to 102 mV inside its knee at every corner, because the knee of a minimum-length PMOS at this density lies near 0.27 V of Vsd. Lowering VBC (a narrower M1S) gives M1 +37 mV at ff_hot but drops the cascode margin to -63 mV, so the stack cannot hold both. In the M1 copy at ff_hot, the dark Vsd of 0.19 V gives about 8% less current than the saturated line through 0.55 V and 0.4 V, so M1 is at the edge of saturation rather than deep in triode. The gain in the dark is 24 dB to 27 dB instead of about 30 dB. The cascode row, THD and the bandwidth rows are met at every corner.
 
 13 Sink knee at the hot corners
 ===============================

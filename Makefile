@@ -16,9 +16,9 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts pictures results crossings test signoff check clean
+.PHONY: all setup netlists layouts cosim pictures results crossings test signoff check clean
 
-all: netlists layouts
+all: netlists layouts cosim
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -26,7 +26,7 @@ all: netlists layouts
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem magic signoff; do \
+	@for tool in ngspice xschem magic iverilog vvp signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
@@ -62,12 +62,25 @@ pictures: $(GDS)
 	  $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 # -----------------------------------------------------------------------------
+# Logic in the chain
+# -----------------------------------------------------------------------------
+
+COSIM = build/logic/range_ctrl_cosim.vvp
+
+cosim: $(COSIM)
+
+# the chain bench runs range_ctrl in Icarus through ngspice's d_cosim
+$(COSIM): rtl/range_ctrl_cosim.sv rtl/range_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
 # Main job: every bench at typical, with the results table
 # -----------------------------------------------------------------------------
 
 # signoff sim exits 1 on a missed row, so the loop goes on and the table
 # shows the miss
-results: setup netlists layouts
+results: setup netlists layouts cosim
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/coolbeam.toml $$bench --corner tt | sed -n 1p; done
 	@echo
@@ -84,7 +97,7 @@ results: setup netlists layouts
 
 CROSSING_BENCHES := ac_high ac_low loop_high loop_low loop_ref headroom linearity startup
 
-crossings: netlists layouts
+crossings: netlists layouts cosim
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.txt || true; \
@@ -98,11 +111,11 @@ crossings: netlists layouts
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts cosim
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-check: setup netlists layouts test signoff
+check: setup netlists layouts cosim test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

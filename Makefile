@@ -4,7 +4,7 @@
 
 CELLS    := amplifier follower feedback bias
 CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-BENCHES  := chain ac_high ac_low ac_high_noboot loop_high loop_low loop_ref \
+BENCHES  := chain ac_high ac_low ac_high_noboot ac_low_noboot loop_high loop_low loop_ref \
             noise_high thd_high offset power headroom linearity startup step_tail
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -56,10 +56,15 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 	$(if $(wildcard layout/markers.py),$(PYTHON_EXE) layout/markers.py $@)
 
-# layout pictures for the documents, committed with their generator
-pictures: $(GDS)
+# pictures for the documents, committed with their generators
+AC_BENCHES := ac_high ac_high_noboot ac_low ac_low_noboot
+
+pictures: netlists $(GDS)
 	@for gds in $(GDS); do \
 	  $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
+	@for bench in $(AC_BENCHES); do \
+	  signoff sim signoff/coolbeam.toml $$bench --corner tt | sed -n 1p || exit 1; done
+	$(PYTHON) scripts/plot_ac.py build/signoff doc/transimpedance.png --corner tt
 
 # -----------------------------------------------------------------------------
 # Logic in the chain

@@ -53,6 +53,7 @@ meas tran low2_v    find v(out) at=7.95u
 meas tran low3_v    find v(out) at=8.95u
 meas tran high2_v   find v(out) at=10.95u
 meas tran dark_end  find v(out) at=16.9u
+meas tran ref_v     find v(ref) at=1.95u
 
 * range changes: RANGE pin edge, OUT within 0.2 mV of its new level, ready
 let half = v(vdd)/2
@@ -75,6 +76,7 @@ let g_over = v(xtb.xdut.xfollower.g) - v(vdd)
 meas tran g_over_max  max g_over from=11u to=17u
 meas tran recovered   when v(out)=dark_end+5m fall=last
 
+let dark_out_v            = dark_v
 let tz_high_kohm          = (high_v - dark_v)/4u/1k
 let tz_low_kohm           = (low2_v - low1_v)/20u/1k
 let switch_settle_low_ns  = (settled_low - to_low)/1n
@@ -89,6 +91,7 @@ let lowest_in_v           = in_min
 let highest_g_v           = g_max
 let highest_g_over_vdd_v  = g_over_max
 print tz_high_kohm tz_low_kohm overload_recovery_us lowest_reverse_bias_v lowest_in_v highest_g_v
+print dark_out_v ref_v
 print highest_g_over_vdd_v switch_settle_low_ns switch_settle_high_ns ready_margin_ns ready_drop_ns
 .endc
 .end

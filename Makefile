@@ -16,7 +16,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts cosim pictures results crossings test signoff check clean
+.PHONY: all setup netlists layouts cosim pictures datasheet results crossings flow test signoff check clean
 
 all: netlists layouts cosim
 
@@ -26,7 +26,7 @@ all: netlists layouts cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem magic iverilog vvp signoff; do \
+	@for tool in ngspice xschem magic iverilog vvp yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
@@ -96,6 +96,14 @@ results: setup netlists layouts cosim
 	  grep -v -e '^| Row' -e '^|---' -e 'not measured' build/signoff/coolbeam.sim.$$bench/spec/table.md \
 	    | sed "s/^/| $$bench /"; done
 
+# tables of the datasheet from the last whole sign-off run of coolbeam
+RUN ?= signoff run signoff/coolbeam.toml
+
+datasheet:
+	@test -s build/signoff/coolbeam/spec/values.csv || { echo "run make signoff first" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/coolbeam/spec/values.csv \
+	  signoff/coolbeam.toml doc/datasheet_rows.rst --run "$(RUN)"
+
 # -----------------------------------------------------------------------------
 # Crossings of the operating ranges, run once outside CI
 # -----------------------------------------------------------------------------
@@ -108,6 +116,13 @@ crossings: netlists layouts cosim
 	  signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.txt || true; \
 	  grep -q "^$$bench " build/crossings/$$bench.txt || { echo "$$bench gave no figures" >&2; exit 1; }; \
 	  grep "^$$bench " build/crossings/$$bench.txt; done
+
+# -----------------------------------------------------------------------------
+# OpenROAD flow of range_ctrl
+# -----------------------------------------------------------------------------
+
+flow:
+	$(PYTHON) flow/run.py
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

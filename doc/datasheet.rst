@@ -1,0 +1,78 @@
+=============================
+coolbeam-frontend datasheet
+=============================
+
+1 Description
+=============
+
+coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 60 MHz with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
+
+The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, and a bias block with a replica of the gain stage that sets REF. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
+
+Every figure below is marked by what produced it:
+
+* extraction: the amplifier, the follower and the feedback network extracted from their layouts, with the bias block as a schematic with junction areas and estimated wire loads;
+* schematic: every block as a schematic;
+* model: the Verilog-A model, model/coolbeam_frontend.va, with parameters fitted from transistor block benches;
+* RTL or routed layout: range_ctrl in Icarus, or after the OpenROAD flow.
+
+2 Pins
+======
+
+The pins of the analog top level, coolbeam_frontend, are given in the following table.
+
+========  =========  ==========================================================
+Pin       Direction  Function
+========  =========  ==========================================================
+VDD       supply     1.08 V to 1.32 V
+VSS       supply     ground
+IBIAS     input      bench current, 10 uA into the pin
+PD_K      input      photodiode cathode, amplifier input IN
+PD_A      output     photodiode anode, follower output
+OUT       output     signal to the ADC input (1 pF)
+REF       output     dark level, to the ADC reference input (1 pF)
+RANGE     input      1 selects 25 kOhm, 0 selects 2.5 kOhm (CMOS at VDD)
+BOOT_DIS  input      1 holds the follower gate at its DC level
+========  =========  ==========================================================
+
+The pins of range_ctrl (rtl/range_ctrl.sv) are given in the following table. Its range and boot_dis outputs drive RANGE and BOOT_DIS.
+
+============  =========  =====================================================
+Pin           Direction  Function
+============  =========  =====================================================
+clk           input      ADC clock, 100 MHz
+rst_n         input      asynchronous reset, active low
+range_req     input      requested range, asynchronous to clk
+boot_dis_req  input      requested bootstrap hold, asynchronous to clk
+range         output     to RANGE, 1 after reset
+boot_dis      output     to BOOT_DIS, 0 after reset
+ready         output     1 while OUT is settled; the ADC discards samples otherwise
+============  =========  =====================================================
+
+3 Operating conditions
+======================
+
+The operating conditions are given in the following table.
+
+====================  ===============================================
+Quantity              Range
+====================  ===============================================
+Supply                1.08 V to 1.32 V
+Temperature           -40 C to 85 C
+Bench current         10 uA
+Photodiode            0.5 pF junction, 650 nm
+Photocurrent          0 to 6 uA (high range), 0 to 30 uA (low range)
+Load on OUT and REF   1 pF each
+Clock of range_ctrl   100 MHz
+====================  ===============================================
+
+The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40 C and 85 C, slow process taking the high-resistance, high-capacitance passives (doc/corners.rst). A sixth corner, ff_hot_low, is fast and hot at 1.08 V. A 30-sample fixed-seed mismatch run at typical gives the offset rows.
+
+4 Performance
+=============
+
+.. include:: datasheet_rows.rst
+
+The transimpedance against frequency at typical, from the AC benches with the bootstrap on and held, is plotted below (extraction, make pictures).
+
+.. image:: transimpedance.png

@@ -118,6 +118,16 @@ crossings: netlists layouts cosim
 	  grep "^$$bench " build/crossings/$$bench.txt; done
 
 # -----------------------------------------------------------------------------
+# Range-control logic
+# -----------------------------------------------------------------------------
+
+.PHONY: logic
+
+# bench, reset test and the d_cosim view, built in build/logic
+logic:
+	$(PYTHON) scripts/logic.py
+
+# -----------------------------------------------------------------------------
 # OpenROAD flow of range_ctrl
 # -----------------------------------------------------------------------------
 

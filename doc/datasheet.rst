@@ -76,3 +76,20 @@ The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40
 The transimpedance against frequency at typical, from the AC benches with the bootstrap on and held, is plotted below (extraction, make pictures).
 
 .. image:: transimpedance.png
+
+5 Range switching
+=================
+
+A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset starts the same count, with range at 1 and boot_dis at 0.
+
+The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 131 ns after the RANGE edge from the low to the high range, and 88 ns after the edge from the high to the low range, with 4 uA of light. The 320 ns of the count are 2.4 times the slower of the two. The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from OUT settling to ready, at zero or more (table in section 4).
+
+6 Output level and swing
+========================
+
+OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level from a half-scale replica of the gain stage, and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
+
+7 Bootstrap disabled
+====================
+
+With BOOT_DIS at 1 the follower's gate is held at its DC level, so the anode no longer follows IN and the whole junction capacitance loads the input. The loop stays stable with more margin, and the bandwidth falls. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there.

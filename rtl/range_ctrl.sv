@@ -3,8 +3,9 @@
 // =============================================================================
 
 module range_ctrl #(
-    // OUT settles within 0.2 mV of its new level in 139 ns after a range change
-    // at ss_hot, the slowest corner; 32 cycles of 10 ns give 320 ns, 2.3 times that
+    // OUT settles within 0.2 mV of its new level at most 131 ns after a range
+    // change (chain bench, ss_hot, the slowest corner); 32 cycles of 10 ns give
+    // 320 ns, 2.4 times that
     parameter int SETTLE_CYCLES = 32
 ) (
     input  logic clk,

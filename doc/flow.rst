@@ -62,18 +62,18 @@ The clock clk has a period of 10 ns with 0.2 ns of setup and 0.05 ns of hold unc
    * - Port
      - Constraint
    * - rst_n
-     - input delay 0.1 ns to 2.0 ns
+     - not timed from the pin
    * - range_req, boot_dis_req
      - maximum delay 10 ns to the first synchroniser stage, no hold check
    * - range, boot_dis, ready
      - output delay 0 ns to 2.0 ns
 
-The requests are asynchronous and reach only the two-flop synchronisers. rst_n clears the registers at once, but it must be released in step with clk, because its recovery and removal are timed.
+The requests are asynchronous and reach only the two-flop synchronisers. rst_n clears the registers at once and is released through range_ctrl's own two-flop reset synchroniser, whose output to the other registers is timed for recovery and removal.
 
 4 Results
 =========
 
-The last run was made with ``make flow`` on 2026-12-22 and took 45 s. Its figures are given in the following table. The bench ``signoff sim signoff/coolbeam.toml flow`` gave the same figures and met all three rows.
+The last run was made with ``make flow`` on 2026-12-22 and took 64 s. Its figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -83,45 +83,23 @@ The last run was made with ``make flow`` on 2026-12-22 and took 45 s. Its figure
      - Fast corner
      - Limit
    * - Worst slack (ns)
-     - 0.607
-     - 0.225
+     - 0.617
+     - 0.229
      - at least 0
    * - Setup slack (ns)
-     - 6.596
-     - 7.290
+     - 6.958
+     - 7.447
      -
    * - Hold slack (ns)
-     - 0.607
-     - 0.225
+     - 0.617
+     - 0.229
      -
    * - Detailed-route violations
      - 0
      -
      - at most 0
 
-The routed block holds 67 cells with 1252 um2 of cell area on a die of 102.28 um by 102.28 um, with 1222 um of signal wire. Synthesis gave 41 cells with 905 um2, 13 of them sg13g2_dfrbpq_1 registers. The flow dropped the 2 buffers of synthesis and added the cells given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cells
-     - Count
-     - Purpose
-   * - sg13g2_buf_1
-     - 6
-     - port buffers
-   * - sg13g2_buf_1
-     - 1
-     - rst_n fanout, which exceeds the limit of 8
-   * - sg13g2_buf_2
-     - 3
-     - clock tree, one root and two leaves
-   * - sg13g2_inv_1
-     - 1
-     - dummy load that balances the clock leaves
-   * - sg13g2_dlygate4sd3_1
-     - 17
-     - hold margin
+The routed block holds 73 cells with 1419 um2 of cell area on a die of 11254 um2. Of these, 15 are sg13g2_dfrbpq_1 registers (two for the reset synchroniser, four for the request synchronisers, six for the count, and range, boot_dis and ready), and 18 are sg13g2_dlygate4sd3_1 cells that the flow added for the hold margin at the fast corner. A first run with a hold margin of 0.1 ns left a register-to-register path with 0.090 ns of hold slack at the fast corner, and the margin was raised to 0.25 ns.
 
 5 Limits of the check
 =====================

@@ -22,19 +22,21 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 [all_outputs]
 
 # -----------------------------------------------------------------------------
-# Synchronous ports
+# Outputs
 # -----------------------------------------------------------------------------
 
-# rst_n must be released in step with clk, because its recovery and removal
-# are timed.
-set_input_delay  -clock clk -max 2.0 [get_ports rst_n]
-set_input_delay  -clock clk -min 0.1 [get_ports rst_n]
 set_output_delay -clock clk -max 2.0 [get_ports {range boot_dis ready}]
 set_output_delay -clock clk -min 0.0 [get_ports {range boot_dis ready}]
 
 # -----------------------------------------------------------------------------
-# Asynchronous requests
+# Asynchronous inputs
 # -----------------------------------------------------------------------------
+
+# rst_n is asserted at any time and released through range_ctrl's own
+# two-flop reset synchroniser, so no path from the pin is timed. The
+# synchroniser's output to the other registers is timed as usual.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # range_req and boot_dis_req are asynchronous and land only on two-flop
 # synchronisers, so hold is not checked and one period bounds the wire. Their

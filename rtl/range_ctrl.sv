@@ -19,13 +19,25 @@ module range_ctrl #(
 
     localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + 1);
 
+    logic                  reset_meta, reset_n;
     logic                  range_meta, range_sync;
     logic                  boot_meta, boot_sync;
     logic [COUNT_BITS-1:0] count;
 
-    // synchronisers
+    // reset: asserted at once, released on the second clock edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // synchronisers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             range_meta <= 1'b1;
             range_sync <= 1'b1;
             boot_meta  <= 1'b0;
@@ -40,8 +52,8 @@ module range_ctrl #(
 
     // pin update and settle count
     // Reset starts the count too, because OUT is not settled after power-up.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             range    <= 1'b1;
             boot_dis <= 1'b0;
             count    <= COUNT_BITS'(SETTLE_CYCLES);

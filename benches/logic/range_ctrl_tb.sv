@@ -10,6 +10,7 @@ module range_ctrl_tb;
     // -------------------------------------------------------------------------
     localparam real  PERIOD        = 10.0;
     localparam int   SETTLE_CYCLES = 32;
+    localparam int   RESET_STAGES  = 2;
     localparam logic RANGE_RESET   = 1'b1;
     localparam logic BOOT_RESET    = 1'b0;
     localparam int   RANDOM_OPS    = 3000;
@@ -146,14 +147,25 @@ module range_ctrl_tb;
     int   ready_rises      = 0;
     logic last_ready       = 1'b0;
 
-    always @(posedge rst_n) begin
-        release_time     = $realtime;
-        last_change_edge = edge_count;
-    end
+    // range_ctrl leaves reset on the second clock edge after rst_n rises
+    int reset_edges = RESET_STAGES;
+
+    always @(negedge rst_n) reset_edges = 0;
+
+    function automatic bit in_reset();
+        return rst_n !== 1'b1 || reset_edges < RESET_STAGES;
+    endfunction
 
     always @(posedge clk) begin
         edge_time = $realtime;
         edge_count++;
+        if (rst_n === 1'b1 && reset_edges < RESET_STAGES) begin
+            reset_edges++;
+            if (reset_edges == RESET_STAGES) begin
+                release_time     = $realtime;
+                last_change_edge = edge_count;
+            end
+        end
         #0.001;
         check_edge();
     end
@@ -162,7 +174,7 @@ module range_ctrl_tb;
         logic expected;
 
         // levels during reset
-        if (rst_n !== 1'b1) begin
+        if (in_reset()) begin
             if (range !== RANGE_RESET || boot_dis !== BOOT_RESET || ready !== 1'b0)
                 fail($sformatf("range %b boot_dis %b ready %b during reset", range, boot_dis, ready));
             last_range = range;
@@ -250,7 +262,7 @@ module range_ctrl_tb;
 
         if ((phase_ps + width_ps) % 10000 == 0)
             width_ps = width_ps - 1;
-        wait_edges(4);
+        wait_edges(4 + RESET_STAGES);
         first = pin_count[which];
         at_phase(phase_ps);
         level = request(which);

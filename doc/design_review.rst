@@ -137,7 +137,42 @@ The first circuit was run at the five corners, and the plan was revised for each
      - PMOS half widened from 24 um to 32 um (3.02%), and ff_hot_low added as a corner of the project's configuration.
      - linearity (switch_share) at ff_hot_low; doc/corners.rst
 
-4 Open margins
+4 Findings on the range-control logic
+=====================================
+
+range_ctrl and its place in the chain were worked through with the chain bench at ss_hot and ss_cold, the Icarus bench and reset test, and the OpenROAD flow. The figures are from ``signoff sim signoff/coolbeam.toml chain`` at those corners and ``make flow`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A count from the first settling of OUT (1 mV in about 30 ns) raises ready while OUT is still up to 1 mV from its level, because the step ends in a slower tail.
+     - risks a row
+     - The count is taken from settling to 0.2 mV, 131 ns from the RANGE edge at ss_hot (low to high range, 4 uA) and 106 ns at ss_cold. 32 clock periods give 320 ns.
+     - chain (ready_margin at every corner), logic bench
+   * - R27
+     - rst_n released at any phase of clk can leave the count or a pin register metastable, and the flow could only time it as a synchronous input.
+     - risks function
+     - A two-flop reset synchroniser inside range_ctrl: reset is asserted at once and released on the second clock edge. The flow times the synchroniser's output for recovery and removal and no path from the pin.
+     - logic bench and reset test, flow
+   * - R28
+     - ready rises 34 clock periods (340 ns) after reset, but the analog start-up takes up to 1.15 us (ff_cold) and its limit is 20 us.
+     - risks use
+     - None in the logic, because range_ctrl cannot see the bias. The datasheet requires rst_n to stay asserted until 20 us after the supply and the bench current are on.
+     - startup, datasheet section 5
+   * - R29
+     - With a hold margin of 0.1 ns, a register-to-register path kept 0.090 ns of hold slack at the fast corner.
+     - risks a row
+     - HOLD_SLACK_MARGIN of 0.25 ns in the flow. The fast corner keeps 0.229 ns.
+     - flow (flow_slack_fast)
+
+5 Open margins
 ==============
 
 Two margins stay negative on the schematic, and neither is a row of the specification. M1 sits inside its 2% knee at every corner because the stack at ff_hot cannot hold both M1 in saturation and the 150 mV swing. A VBC that gives M1 37 mV of margin at ff_hot leaves a cascode margin of -63 mV (headroom bench with a third-width M1S). The sink's 2% knee is about 3.9 thermal voltages in weak inversion, which is 78 mV at -40 C and 120 mV at 85 C, so a ratiometric anode that meets reverse_bias at ss_cold stays below the knee at ss_hot. Both are recorded in doc/failures.rst.

@@ -89,3 +89,18 @@ At fast, hot and 1.08 V the dark OUT is 0.57 V, so the PMOS half of the transmis
 
 The first clamp was 1 um wide. In the ten-times overload it let IN fall from 0.36 V to 7 mV at ss_cold before it carried the missing current, and the follower gate followed IN down by 0.27 V through Cc and rose to 0.90 V on recovery. The clamp is now 4 um wide. IN then stops at 0.119 V at ss_cold, the gate stays at least 0.27 V under VDD, and recovery takes at most 0.37 us. The largest dark offset of the 30 samples went from 5.56 mV to 5.52 mV, and THD at ff_hot from -67.3 dBc to -66.8 dBc.
 
+18 Pin inverter wired backwards
+===============================
+
+The first chain run with range_ctrl in d_cosim drove the kit inverter in front of the testbed from its output pin, because sg13g2_inv_1 takes Y before A. RANGE then stayed low, and the high-range transimpedance read 2.76 kOhm at ss_hot. The inverters now take their input second, and the function rows hold at every corner.
+
+19 Flow stopped at the power grid
+=================================
+
+At 30% utilisation the die of range_ctrl was too small for the platform's TopMetal2 straps, and the flow stopped with PDN-0185. The core utilisation is 20%.
+
+20 Short-pulse check after the reset synchroniser
+=================================================
+
+Once range_ctrl released its reset two clock edges later, the bench's short-pulse check counted the pin's first move after a reset as part of the pulse, and the bench reported 5 failures. The check now waits the synchroniser's two edges more before each pulse.
+

@@ -5,7 +5,7 @@
 CELLS    := amplifier follower feedback bias
 CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES  := chain ac_high ac_low ac_high_noboot ac_low_noboot loop_high loop_low loop_ref \
-            noise_high thd_high offset power headroom linearity startup step_tail
+            noise_high noise_low thd_high offset power headroom linearity startup step_tail
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup netlists layouts cosim pictures datasheet results crossings flow test signoff check clean
 
-all: netlists layouts cosim
+all: netlists layouts cosim model
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -26,7 +26,7 @@ all: netlists layouts cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem magic iverilog vvp yosys openroad signoff; do \
+	@for tool in ngspice xschem magic iverilog vvp openvaf yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
@@ -85,7 +85,7 @@ $(COSIM): rtl/range_ctrl_cosim.sv rtl/range_ctrl.sv
 
 # signoff sim exits 1 on a missed row, so the loop goes on and the table
 # shows the miss
-results: setup netlists layouts cosim
+results: setup netlists layouts cosim model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/coolbeam.toml $$bench --corner tt | sed -n 1p; done
 	@echo
@@ -118,6 +118,29 @@ crossings: netlists layouts cosim
 	  grep "^$$bench " build/crossings/$$bench.txt; done
 
 # -----------------------------------------------------------------------------
+# Behavioural model
+# -----------------------------------------------------------------------------
+
+OSDI := build/model/coolbeam_frontend.osdi
+
+.PHONY: model model-sweeps
+
+model: $(OSDI)
+
+$(OSDI): model/coolbeam_frontend.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# THD and dynamic-range sweeps on the model at tt, outside CI; they write
+# doc/model_runs.rst and doc/model_thd.png
+model-sweeps: model netlists layouts
+	signoff sim signoff/coolbeam.toml model --corner tt
+	signoff sim signoff/coolbeam.toml noise_high --corner tt
+	signoff sim signoff/coolbeam.toml noise_low --corner tt
+	$(PYTHON) model/sweeps.py
+	$(PYTHON) model/plot_thd.py
+
+# -----------------------------------------------------------------------------
 # Range-control logic
 # -----------------------------------------------------------------------------
 
@@ -141,11 +164,11 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts cosim
+signoff: netlists layouts cosim model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-check: setup netlists layouts cosim test signoff
+check: setup netlists layouts cosim model test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -80,7 +80,7 @@ The transimpedance against frequency at typical, from the AC benches with the bo
 5 Range switching
 =================
 
-A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset starts the same count, with range at 1 and boot_dis at 0.
+A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.15 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
 
 The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 131 ns after the RANGE edge from the low to the high range, and 88 ns after the edge from the high to the low range, with 4 uA of light. The 320 ns of the count are 2.4 times the slower of the two. The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from OUT settling to ready, at zero or more (table in section 4).
 
@@ -93,3 +93,35 @@ OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at
 ====================
 
 With BOOT_DIS at 1 the follower's gate is held at its DC level, so the anode no longer follows IN and the whole junction capacitance loads the input. The loop stays stable with more margin, and the bandwidth falls. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there.
+
+8 Distortion and dynamic range
+==============================
+
+THD at 4 MHz with 6 uA peak-to-peak on a 3 uA mean is the thd_high row (extraction, section 4). THD against amplitude and frequency in both ranges, and the dynamic range, come from the behavioural model with its parameters fitted at tt (``make model-sweeps``, doc/model_runs.rst). The dynamic range of each range runs from the input-referred noise (1 kHz to 60 MHz, noise_high and noise_low at tt, extraction) to the rms photocurrent of the sine whose THD on the model reaches -40 dBc at 4 MHz. The figures of the run on 2026-12-22 are given in the following table.
+
+=====  ==============  ====================  ==================
+Range  Noise (nA rms)  rms at -40 dBc (uA)   Dynamic range (dB)
+=====  ==============  ====================  ==================
+high   8.9             5.83                  56.4
+low    37.8            48.2                  62.1
+=====  ==============  ====================  ==================
+
+The model's nonlinearity is static, so its THD does not change with frequency, while on transistors the high-range THD at full scale is -83.1 dBc at 1 MHz and -64.1 dBc at 10 MHz against the model's -74 dBc (doc/model_runs.rst, section 4). The amplitude at -40 dBc lies near the output ceiling, where model and transistors agree within 4 dB. THD against amplitude at 4 MHz is plotted below (model, with transistor points, model/plot_thd.py).
+
+.. image:: model_thd.png
+
+9 Behavioural model
+===================
+
+model/coolbeam_frontend.va is a Verilog-A model for OpenVAF with the pins of coolbeam_frontend. Each range has a midband transimpedance, two poles and a polynomial up to the cubic term under a soft output ceiling, RANGE blends the two ranges, and REF is the dark level. The model bench fits its parameters from transistor block benches at the corner where it runs (amplifier open-loop response, input admittance with the bootstrap, and the DC transfer) and compares its bandwidth with the transistors on the ac_high and ac_low set-up. The rows model_bw_high and model_bw_low hold the error within 10% at tt (section 4, source model and extraction). The model has no noise, no bootstrap-off mode and no dependence on supply or temperature (doc/model.rst).
+
+10 Layout
+=========
+
+The amplifier, the follower and the feedback network are drawn by Magic Tcl scripts with the kit's device generators, and pass DRC and LVS in every CI run. The bias block is a schematic. range_ctrl goes through the stock OpenROAD flow with no routing violation and positive slack at both corners with a 5% derate (doc/flow.rst). The pictures below are made by scripts/layout_png.py (make pictures).
+
+.. image:: amplifier_layout.png
+
+.. image:: follower_layout.png
+
+.. image:: feedback_layout.png

@@ -137,8 +137,8 @@ The first circuit was run at the five corners, and the plan was revised for each
      - PMOS half widened from 24 um to 32 um (3.02%), and ff_hot_low added as a corner of the project's configuration.
      - linearity (switch_share) at ff_hot_low; doc/corners.rst
 
-4 Findings on the range-control logic
-=====================================
+4 Findings on the range-control logic and the model
+===================================================
 
 range_ctrl and its place in the chain were worked through with the chain bench at ss_hot and ss_cold, the Icarus bench and reset test, and the OpenROAD flow. The figures are from ``signoff sim signoff/coolbeam.toml chain`` at those corners and ``make flow`` on 2026-12-22.
 
@@ -171,6 +171,16 @@ range_ctrl and its place in the chain were worked through with the chain bench a
      - risks a row
      - HOLD_SLACK_MARGIN of 0.25 ns in the flow. The fast corner keeps 0.229 ns.
      - flow (flow_slack_fast)
+   * - R30
+     - A model built from the amplifier's gain, the feedback values and the input capacitance alone puts the low-range bandwidth 9% high at tt, because part of the photocurrent enters the driven anode and returns to IN.
+     - risks a row
+     - The model bench measures the input admittance and the anode return with IN and OUT held, and builds the loop from them. Errors at tt are +0.74% and +0.20%.
+     - model (model_bw_high, model_bw_low)
+   * - R31
+     - The model's nonlinearity is static. On transistors the high-range THD at full scale goes from -83.1 dBc at 1 MHz to -64.1 dBc at 10 MHz, and the model gives about -74 dBc at both.
+     - limits use
+     - None in the model. The dynamic range is taken at -40 dBc, near the output ceiling, where model and transistors agree within 4 dB, and the datasheet marks THD at other amplitudes as model figures.
+     - make model-sweeps (doc/model_runs.rst, section 4)
 
 5 Open margins
 ==============

@@ -1,6 +1,6 @@
-==============================
+===============================
 coolbeam-frontend failure notes
-==============================
+===============================
 
 Each note gives what failed, why, and the fix.
 
@@ -103,4 +103,9 @@ At 30% utilisation the die of range_ctrl was too small for the platform's TopMet
 =================================================
 
 Once range_ctrl released its reset two clock edges later, the bench's short-pulse check counted the pin's first move after a reset as part of the pulse, and the bench reported 5 failures. The check now waits the synchroniser's two edges more before each pulse.
+
+21 Model fit without the anode return
+=====================================
+
+The first closed loop built from the block benches took the photocurrent as entering IN alone. It enters the anode too, which the follower drives, so part of it returns to IN through the junction. Without that term the loop lagged the transistors by 7 degrees at 100 MHz and put the model's low-range bandwidth 9% high at tt. The input-admittance bench now injects a current into the anode with IN and OUT held, and the fit takes the returned share. The errors at tt are +0.74% (high range) and +0.20% (low range).
 

@@ -21,8 +21,18 @@ import tomllib
 # transistor run, and bias stays a schematic
 SOURCES = {
     "model": "model and extraction",
+    "chain": "extraction and RTL",
     "logic": "RTL",
     "flow":  "routed layout",
+}
+
+# rows that simulate no SPICE corner, which values.csv files under tt
+CORNERS = {
+    "logic_bench":     "none",
+    "logic_reset":     "none",
+    "flow_slack_slow": "slow",
+    "flow_slack_fast": "fast",
+    "flow_routing":    "none",
 }
 TRANSISTORS = "extraction"
 
@@ -122,6 +132,7 @@ def build(rows, values, run):
         corner, value, margin = worst(row, entries)
         bench = row["figure"].split(".")[0]
         shown = "%.4g" % value
+        corner = CORNERS.get(row["name"], corner)
         if margin is None:
             numbers = [entry[1] for entry in entries]
             shown = "%.4g to %.4g" % (min(numbers), max(numbers))

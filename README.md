@@ -39,64 +39,55 @@ The ports of the top level, coolbeam_frontend in spice/coolbeam_frontend.spice, 
 | RANGE | input | 1 selects 25 kOhm, 0 selects 2.5 kOhm |
 | BOOT_DIS | input | 1 holds the follower gate at VGB |
 
+The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range and bootstrap requests to the 100 MHz ADC clock, drives RANGE and BOOT_DIS, and withholds ready for 32 clock periods after each change, while OUT settles. A Verilog-A model, model/coolbeam_frontend.va, takes its parameters from transistor block benches and runs the long THD and dynamic-range sweeps.
+
 ## 2 Results
 
-The amplifier, the follower and the feedback network are drawn in Magic (layout/) and simulated as extracted netlists with their wiring capacitance. The bias block stays a schematic with junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/coolbeam.toml` on 2026-12-22 and is the worst over the corners that its row names, with the corner where it was found. The corners are the five of the specification and ff_hot_low of the project's own (doc/corners.rst). signoff labels these figures "met on the schematic" because the bias block has no layout, but the three drawn blocks were extracted in every run. The offset rows are the largest of the 30-sample fixed-seed mismatch run at tt.
+The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). The amplifier, the follower and the feedback network are drawn in Magic (layout/) and simulated as extracted netlists. The bias block stays a schematic with junction areas and estimated wire loads, and signoff labels the figures "met on the schematic" for that reason, although the three drawn blocks were extracted in every run.
 
-| Row | Bench | Limit | Worst | Corner | Netlist | Status |
-|---|---|---|---|---|---|---|
-| High-range bandwidth | ac_high | at least 60 MHz | 75.6 MHz | ss_hot | extracted | met |
-| Low-range bandwidth | ac_low | at least 150 MHz | 199.2 MHz | ss_hot | extracted | met |
-| THD, 4 MHz, 6 uA peak-to-peak | thd_high | at most -40 dBc | -63.3 dBc | ss_hot | extracted | met |
-| Input noise, 1 kHz to 60 MHz | noise_high | at most 20 nA | 10.3 nA | ff_hot_low | extracted | met |
-| Phase margin, high range | loop_high | at least 55 deg | 61.5 deg | ff_hot | extracted | met |
-| Phase margin, low range | loop_low | at least 55 deg | 65.0 deg | ff_hot | extracted | met |
-| Dark OUT - REF, high range | offset | within 15 mV | 5.09 mV | tt, 30 samples | extracted | met |
-| Dark OUT - REF, low range | offset | within 15 mV | 5.52 mV | tt, 30 samples | extracted | met |
-| Supply power | power | at most 4 mW | 1.63 mW | tt | extracted | met |
-| Reverse bias IN - ANODE | headroom | at least 0.25 V | 0.262 V | ss_cold | extracted | met |
-| Sink margin | headroom | at least 0 mV | 23.7 mV | ss_cold | extracted | met |
-| Cascode margin | headroom | at least 0 mV | 14.4 mV | ff_hot | extracted | met |
-| High-range transimpedance, tt | chain | 23.75 kOhm to 26.25 kOhm | 25.10 kOhm | tt | extracted | met |
-| Low-range transimpedance, tt | chain | 2.375 kOhm to 2.625 kOhm | 2.521 kOhm | tt | extracted | met |
-| High-range transimpedance | chain | 21.25 kOhm to 28.75 kOhm | 22.55 kOhm to 27.65 kOhm | ff_cold, ss_hot | extracted | met |
-| Low-range transimpedance | chain | 2.125 kOhm to 2.875 kOhm | 2.258 kOhm to 2.787 kOhm | ff_cold, ss_hot | extracted | met |
-| Replica phase margin | loop_ref | at least 55 deg | 88.6 deg | ff_hot | extracted | met |
-| Start-up | startup | at most 20 us | 1.15 us | ff_cold | extracted | met |
-| High-range bandwidth, stretch | ac_high | at least 90 MHz | 75.6 MHz | ss_hot | extracted | missed (stretch) |
-| THD, stretch | thd_high | at most -50 dBc | -63.3 dBc | ss_hot | extracted | met (stretch) |
-| Bandwidth with the bootstrap held | ac_high_noboot | reported | 45.6 MHz | ss_cold | extracted | reported |
-| Diffusion tail 1 us after a step | step_tail | reported | 0.022 % | ss_cold | extracted | reported |
+In the clean-clone CI run of commit e1aa586 on 2026-12-22, `signoff run signoff/coolbeam.toml` ended in SIGNOFF PASS with all 33 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
 
-The rows of the project's own configuration are given in the following table, from the same run.
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| High-range bandwidth (bw_high) | at least 60 MHz | 75.6 MHz | ss_hot |
+| Low-range bandwidth (bw_low) | at least 150 MHz | 199.2 MHz | ss_hot |
+| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.3 dBc | ss_hot |
+| Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 10.3 nA | ff_hot_low |
+| Phase margin, high and low range | at least 55 deg | 61.5 deg, 65.0 deg | ff_hot |
+| Dark offset, 30 samples | within 15 mV | 5.52 mV | tt |
+| Power | at most 4 mW | 1.63 mW | tt |
+| Model bandwidth error, high and low range | within 10 % | +0.74 %, +0.20 % | tt |
+| range_ctrl bench failures and reset unknowns | 0 | 0, 0 | RTL |
+| range_ctrl slack at slow and fast corners, 5 % derate | at least 0 ns | 0.617 ns, 0.229 ns | routed |
+| Detailed-route violations | 0 | 0 | routed |
+| ready after OUT settles (project's own) | at least 0 ns | 189 ns | ss_hot |
 
-| Row | Bench | Limit | Worst | Corner |
-|---|---|---|---|---|
-| High-range linearity spread, 0.2 uA to 5.8 uA | linearity | at most 5 % | 0.37 % | ss_hot |
-| Low-range linearity spread, 1 uA to 29 uA | linearity | at most 5 % | 2.69 % | ss_hot |
-| Low-range switch share at 29 uA | linearity | at most 3.33 % | 3.13 % | ss_hot |
-| Lowest IN during a ten-times overload | chain | at least -0.3 V | 0.119 V | ss_cold |
-| Highest follower gate over VDD | chain | at most 0.1 V | -0.27 V | ss_cold |
-
-The loop benches also print the margins with the bootstrap held (pm_noboot_deg): at least 74.5 deg in the high range (ff_hot) and 78.5 deg in the low range (ff_hot_low). After the ten-times overload OUT is back within 5 mV of dark within 0.37 us (ss_hot). The headroom bench prints the margins of M1 and M2 above their 2% knees at every corner. M1 sits 81 mV to 102 mV inside its knee and M2 keeps 245 mV to 477 mV, as recorded in doc/failures.rst.
-
-The analog configurations amplifier, follower and feedback each simulate one drawn block with the others as schematics. Their rows are met by the figures but stay open in signoff/pending, because signoff holds them open while the other cells have no layout. The model, the range-control logic and its flow are not built yet, so their rows are not measured. Every open row stands in signoff/pending with its figure and reason, and CI prints that list.
+The analog configurations amplifier, follower and feedback each simulate one drawn block with the others as schematics. Their bandwidth rows are met by the figures but stay open in signoff/pending, because signoff holds them open while the other cells have no layout. signoff/pending lists every open row with its figure and reason, and CI prints it.
 
 ## 3 Use
 
-The project needs ngspice 45 with the IHP OSDI models, xschem, Magic, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), GNU make, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and the sign-off command `signoff`. signoff judges every row against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with the IHP OSDI models and XSPICE d_cosim, xschem, Magic, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), GNU make, Python 3 with pip, a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3), and the sign-off command `signoff`. signoff judges every row against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine, the main job runs every bench at typical and prints its figures and rows:
 
     make results
 
-The tests, as CI runs them, install the Python packages, build the netlists, run the measurement tests and `signoff run` on every configuration in signoff/, and print the open items:
+The tests, as CI runs them, install the Python packages, build the netlists, layouts, the d_cosim view of range_ctrl and the model, run the pytest tests and `signoff run` on every configuration in signoff/, and print the open items:
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run on 8 cores with an empty HOME took 306 s of wall time on 2026-12-22 (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit e1aa586 on 8 cores with an empty HOME took 383 s of wall time on 2026-12-22 (the target is 30 minutes).
 
-The crossings of the operating ranges are run once, outside CI, with `make crossings` (doc/corners.rst). The layout pictures in doc/ are made by `make pictures`.
+The other targets are given in the following table. None of them runs in CI.
+
+| Target | Does |
+|---|---|
+| make model-sweeps | THD and dynamic-range sweeps on the model at tt, written to doc/model_runs.rst and doc/model_thd.png |
+| make logic | range_ctrl bench and reset test in Icarus |
+| make flow | range_ctrl through the stock OpenROAD flow, timed at both corners (doc/flow.rst) |
+| make crossings | the crossings of the operating ranges (doc/corners.rst) |
+| make pictures | layout pictures and the transimpedance plot in doc/ |
+| make datasheet | the datasheet's tables from the last `signoff run signoff/coolbeam.toml` |
 
 ## 4 Folders
 
@@ -107,9 +98,12 @@ The repository is laid out as in the following table.
 | cells | xschem leaf schematics: amplifier, follower, feedback, bias |
 | layout | Magic Tcl scripts of the drawn blocks and the resistor marker script |
 | spice | hand-written top level |
-| benches | ngspice decks, the photodiode bench model and the shared testbed |
-| scripts | Python measurements (bandwidth, THD, offset) and the layout pictures |
-| tests | pytest tests of the measurements, inputs in tests/cases, planted faults in tests/faults |
+| rtl | range_ctrl and its d_cosim view |
+| flow | OpenROAD configuration, constraints and the flow script of range_ctrl |
+| model | Verilog-A model, its fit, the model bench and the long sweeps |
+| benches | ngspice decks, the photodiode bench model and the shared testbed; benches/model holds the model's block benches, benches/logic the Icarus benches |
+| scripts | Python measurements (bandwidth, THD, offset), the logic bench script and the pictures and datasheet tables |
+| tests | pytest tests of the measurements and the fit, inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configurations, locked limits and the pending list |
 | crossings | configuration of the crossing corners, run outside CI |
-| doc | design review table, failure notes, corners and layout pictures |
+| doc | datasheet, model and flow notes, design review table, failure notes, corners and pictures |

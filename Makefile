@@ -5,7 +5,8 @@
 CELLS    := amplifier follower feedback bias
 CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES  := chain ac_high ac_low ac_high_noboot ac_low_noboot loop_high loop_low loop_ref \
-            noise_high noise_low thd_high offset power headroom linearity startup step_tail
+            noise_high noise_low thd_high offset power headroom linearity startup step_tail \
+            model logic flow
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -76,7 +76,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, lay
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit e1aa586 on 8 cores with an empty HOME took 383 s of wall time on 2026-12-22 (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit c2a96ac on 8 cores with an empty HOME took 409 s of wall time on 2026-12-22 (the target is 30 minutes).
 
 The other targets are given in the following table. None of them runs in CI.
 

@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS  = $(CELLS:%=build/cells/%.spice)
-LAYOUTS   = $(wildcard layout/*.tcl)
+LAYOUTS   = $(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl))
 GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
@@ -51,7 +51,7 @@ build/cells/%.spice: cells/%.sch
 layouts: $(GDS)
 
 # each script writes build/layout/NAME.gds from the kit's device generators
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@

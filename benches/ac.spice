@@ -14,7 +14,12 @@ xtb    vdd light out ref pdk pda rn bn testbed diffusion=0
 option num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(pda) v(pdk)
 ac dec 50 1k 10g
 wrdata ac.txt v(out)
+
+* anode over cathode, the bootstrap's share of the junction signal
+let ratio = abs(v(pda)/v(pdk))
+meas ac boot_ratio find ratio at=10meg
+print boot_ratio
 .endc

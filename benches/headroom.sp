@@ -75,13 +75,25 @@ let gain_dark_db = gain_db[1]
 let gain_drop = gain_db - gain_dark_db + 1
 meas dc out_1db find v(out) when gain_drop=0 fall=1
 
+* reverse bias at full-scale light, high range (6 uA)
+let junction = v(pdk) - v(pda)
+meas dc rb_full_high find junction at=6
+
 * figures
 let reverse_bias_v    = tran1.in_dark - tran1.anode_dark
 let sink_margin_mv    = (tran1.anode_dark - tran1.knee_v)*1e3
 let cascode_margin_mv = (out_1db - (tran1.out_dark + 0.15))*1e3
 let m1_margin_mv      = (tran1.supply - tran1.n1_dark - tran1.vsd1_knee)*1e3
 let m2_margin_mv      = (tran1.n1_dark - tran1.out_dark - tran1.vsd2_knee)*1e3
+let reverse_bias_full_high_v = rb_full_high
 print reverse_bias_v sink_margin_mv cascode_margin_mv gain_dark_db
-print m1_margin_mv m2_margin_mv
+print m1_margin_mv m2_margin_mv reverse_bias_full_high_v
+
+* reverse bias at full-scale light, low range (30 uA)
+let supply_level = tran1.supply
+alter vrange dc = $&supply_level
+dc vlight 0 30 0.5
+let junction = v(pdk) - v(pda)
+meas dc reverse_bias_full_low_v find junction at=30
 .endc
 .end

@@ -96,14 +96,14 @@ C {lab_pin.sym} 420 600 0 0 {name=lM3S_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 630 0 1 {name=lM3S_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 600 0 1 {name=lM3S_b sig_type=std_logic lab=vss}
 T {second replica load} 470 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 800 0 0 {name=RT w=1u l=84u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 800 0 0 {name=RT w=1u l=93.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 770 0 0 {name=lRT_p sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 440 830 0 0 {name=lRT_m sig_type=std_logic lab=va}
-T {divider top, 84 of 100 units} 470 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 1000 0 0 {name=RB w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider top, 17 units of 5.5 um} 470 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 1000 0 0 {name=RB w=1u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 970 0 0 {name=lRB_p sig_type=std_logic lab=va}
 C {lab_pin.sym} 440 1030 0 0 {name=lRB_m sig_type=std_logic lab=vss}
-T {divider bottom, anode near 0.27 of IN at ss_cold} 470 1040 0 0 0.2 0.2 {}
+T {divider bottom, 2 units; anode keeps 0.25 V under IN at full light} 470 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CG model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=lCG_c0 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 660 30 0 0 {name=lCG_c1 sig_type=std_logic lab=vss}

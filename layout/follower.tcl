@@ -2,6 +2,8 @@
 # follower.tcl  Layout of the bootstrap follower
 # =============================================================================
 
+source layout/primitives.tcl
+
 # -----------------------------------------------------------------------------
 # Sizes, as in cells/follower.sch (w is the total width, lengths in um)
 # -----------------------------------------------------------------------------
@@ -27,6 +29,8 @@ set wire     0.3
 set strap    0.6
 set supply   0.8
 set channel  0.8
+set via_pad  0.5
+set via_cut  0.3
 
 # Resistor segments in series, an even number so that both ends are at the top
 set segments(rh) 10
@@ -38,50 +42,8 @@ set cover(m4) 50
 set cover(m5) 50
 
 # -----------------------------------------------------------------------------
-# Drawing helpers
+# Drawing helpers of this block
 # -----------------------------------------------------------------------------
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
-        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Wires between centre points, with ends half a width past them
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Vertical wire that stops exactly at both ends, for exits next to stripes
-proc vbar {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Stacked vias from metal $from up to metal $to, one cut per level
-proc stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        pad m$level $x $y 0.25
-        pad m[expr {$level + 1}] $x $y 0.25
-        pad via$level $x $y 0.15
-    }
-}
 
 # TopVia1 between Metal5 and TopMetal1
 proc topvia {x y} {
@@ -101,48 +63,20 @@ proc ring_via {x y direction} {
     if {$direction in {up down}} {
         set edge [expr {$y - $outward * 0.08}]
         rect m1 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + $outward * 0.36}]
-        rect via1 [expr {$x - 0.2}] [expr {$edge + $outward * 0.03}] \
-            [expr {$x + 0.2}] [expr {$edge + $outward * 0.33}]
+        rect via1 [expr {$x - 0.2}] [expr {$edge + $outward * 0.03}] [expr {$x + 0.2}] [expr {$edge + $outward * 0.33}]
         rect m2 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$edge + $outward * 0.36}]
         return [expr {$edge + $outward * 0.18}]
     }
     set edge [expr {$x - $outward * 0.08}]
     rect m1 $edge [expr {$y - 0.3}] [expr {$edge + $outward * 0.36}] [expr {$y + 0.3}]
-    rect via1 [expr {$edge + $outward * 0.03}] [expr {$y - 0.2}] \
-        [expr {$edge + $outward * 0.33}] [expr {$y + 0.2}]
+    rect via1 [expr {$edge + $outward * 0.03}] [expr {$y - 0.2}] [expr {$edge + $outward * 0.33}] [expr {$y + 0.2}]
     rect m2 $edge [expr {$y - 0.3}] [expr {$edge + $outward * 0.36}] [expr {$y + 0.3}]
     return [expr {$edge + $outward * 0.18}]
-}
-
-# A port label needs paint of its layer in the top cell under it
-proc port_label {name layer x y index} {
-    pad $layer $x $y 0.15
-    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    label $name c $layer
-    port make $index
 }
 
 # -----------------------------------------------------------------------------
 # Device generators
 # -----------------------------------------------------------------------------
-
-# Half width and half height of a generated cell, from a trial placement
-proc cell_size {cell} {
-    box 0 0 0 0
-    set use [getcell $cell child 0 0 parent 0 0]
-    select cell $use
-    lassign [box values] x1 y1 x2 y2
-    delete
-    select clear
-    return [list [expr {max(-$x1, $x2)}] [expr {max(-$y1, $y2)}]]
-}
-
-proc place {name} {
-    global dev
-    box 0 0 0 0
-    getcell $dev($name,cell) child 0 0 parent [on_grid $dev($name,x)] [on_grid $dev($name,y)]
-    select clear
-}
 
 # MOS with a guard ring. The ring sides in $open get no contact and no
 # Metal1, so that the gate can leave through them on Metal1.
@@ -154,14 +88,11 @@ proc make_mos {name type open {cover 100}} {
     foreach side $open {
         lappend flags [dict get {top gtc bottom gbc left glc right grc} $side] 0
     }
-    set dev($name,cell) [magic::gencell_makecell sg13g2::$type \
-        w $finger l $p(l) nf $p(ng) guard 1 full_metal 0 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0 diffcov $cover {*}$flags]
+    lassign [device_cell $type w $finger l $p(l) nf $p(ng) guard 1 full_metal 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 diffcov $cover {*}$flags] dev($name,cell) dev($name,halfx) dev($name,halfy)
 
     # Geometry as the generator draws it, from the kit rule set
     set rules $sg13g2::ruleset
-    foreach key {contact_size gate_to_diffcont gate_to_polycont diff_surround \
-                 poly_surround diff_spacing diff_gate_space} {
+    foreach key {contact_size gate_to_diffcont gate_to_polycont diff_surround poly_surround diff_spacing diff_gate_space} {
         set $key [dict get $rules $key]
     }
     set pitch [expr {$p(l) + 2 * $gate_to_diffcont}]
@@ -170,11 +101,8 @@ proc make_mos {name type open {cover 100}} {
     set dev($name,ng)     $p(ng)
     set dev($name,stripe) [expr {($finger / 2.0 - $diff_surround) * $cover / 100.0}]
     set dev($name,gate)   [expr {$finger / 2.0 + $gate_to_polycont}]
-    set dev($name,ringx)  [expr {($core + 2 * ($diff_spacing + $diff_surround) \
-        + $contact_size) / 2.0}]
-    set dev($name,ringy)  [expr {$dev($name,gate) + $poly_surround + $contact_size \
-        + $diff_gate_space + $diff_surround}]
-    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
+    set dev($name,ringx)  [expr {($core + 2 * ($diff_spacing + $diff_surround) + $contact_size) / 2.0}]
+    set dev($name,ringy)  [expr {$dev($name,gate) + $poly_surround + $contact_size + $diff_gate_space + $diff_surround}]
 }
 
 # Poly resistor drawn as equal segments, with one dummy segment at each end
@@ -186,23 +114,20 @@ proc make_res {name type} {
     }
     set count [expr {$segments($name) + 2}]
     set length [expr {double($p(l)) / $segments($name)}]
-    set dev($name,cell) [magic::gencell_makecell sg13g2::$type \
-        w $p(w) l $length nx $count bar 0 guard 1 vias 0]
+    lassign [device_cell $type w $p(w) l $length nx $count bar 0 guard 1 vias 0] dev($name,cell) dev($name,halfx) dev($name,halfy)
     set dev($name,count) $count
     set dev($name,pitch) [expr {$p(w) + 0.48}]
     # End contact 0.28 um past the body, guard ring 0.71 um past the contact
     set dev($name,term)  [expr {$length / 2.0 + 0.28}]
     set dev($name,ringy) [expr {$length / 2.0 + 0.99}]
     set dev($name,ringx) [expr {(($count - 1) * $dev($name,pitch) + $p(w)) / 2.0 + 0.56}]
-    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
 }
 
 # Single-plate MIM capacitor without guard ring
 proc make_cap {name} {
     global size dev
     array set p $size($name)
-    set dev($name,cell) [magic::gencell_makecell sg13g2::cap_cmim w $p(w) l $p(l)]
-    lassign [cell_size $dev($name,cell)] dev($name,halfx) dev($name,halfy)
+    lassign [device_cell cap_cmim w $p(w) l $p(l)] dev($name,cell) dev($name,halfx) dev($name,halfy)
 }
 
 # Centre of stripe k of a MOS (stripe 0 on the left)
@@ -230,7 +155,7 @@ proc strap {name parity y1 y2} {
 
 # Series links between segments on Metal1, dummies shorted to the vss ring
 proc chain {name} {
-    global dev wire rail_y
+    global dev wire rail_y via_pad via_cut
     set last [expr {$dev($name,count) - 2}]
     set top [expr {$dev($name,y) + $dev($name,term)}]
     set bottom [expr {$dev($name,y) - $dev($name,term)}]
@@ -238,13 +163,13 @@ proc chain {name} {
     set ring_bottom [expr {$dev($name,y) - $dev($name,ringy)}]
     for {set k 1} {$k < $last} {incr k} {
         set y [expr {$k % 2 ? $bottom : $top}]
-        hwire m1 [segment $name $k] [segment $name [expr {$k + 1}]] $y 0.29
+        track m1 0.29 [segment $name $k] $y [segment $name [expr {$k + 1}]] $y
     }
     foreach k [list 0 [expr {$last + 1}]] {
         set x [segment $name $k]
-        vwire m1 $x $top $ring_top $wire
-        vwire m1 $x $bottom $rail_y $wire
-        stack 1 2 $x $rail_y
+        track m1 $wire $x $top $x $ring_top
+        track m1 $wire $x $bottom $x $rail_y
+        stack $x $rail_y 1 2 $via_pad $via_cut 1
     }
 }
 
@@ -312,8 +237,7 @@ set cap_top  [expr {$vgb_y + $channel}]
 # CC ends short of the g stack, and CF starts past it over the CF tie
 set dev(cc,x) [expr {min($dev(cc,halfx), $dev(m4,x) - 0.8 - $dev(cc,halfx))}]
 set dev(cc,y) [expr {$cap_top - $dev(cc,halfy)}]
-set dev(cf,x) [expr {max($tie_x + 0.3, $dev(m4,x) + 0.8 + 2 * $dev(cf,halfx)) \
-    - $dev(cf,halfx)}]
+set dev(cf,x) [expr {max($tie_x + 0.3, $dev(m4,x) + 0.8 + 2 * $dev(cf,halfx)) - $dev(cf,halfx)}]
 set dev(cf,y) [expr {$cap_top - $dev(cf,halfy)}]
 
 set bnf_x    [expr {max($dev(rf,x) + $dev(rf,halfx), $dev(cf,x) + $dev(cf,halfx)) + 1.0}]
@@ -321,7 +245,7 @@ set left     [expr {min(0, $dev(cc,x) - $dev(cc,halfx))}]
 set right    [expr {$bnf_x + 0.82}]
 
 foreach name {rh mh mdp mdn m4 m5 rf cc cf} {
-    place $name
+    place_cell $dev($name,cell) $dev($name,x) $dev($name,y)
 }
 
 # -----------------------------------------------------------------------------
@@ -341,8 +265,7 @@ set y5 $dev(m5,y)
 set s5 $dev(m5,stripe)
 strap m5 1 [expr {$y5 + $s5 - 0.45}] [expr {$y5 + $s5 - 0.15}]
 strap m5 0 [expr {$y5 - $s5 + 0.15}] [expr {$y5 - $s5 + 0.45}]
-rect m2 [expr {[stripe m5 0] - 0.13}] 0 [expr {[stripe m5 $dev(m5,ng)] + 0.13}] \
-    [expr {$y5 - $s5 + 0.55}]
+rect m2 [expr {[stripe m5 0] - 0.13}] 0 [expr {[stripe m5 $dev(m5,ng)] + 0.13}] [expr {$y5 - $s5 + 0.55}]
 foreach side {-1 1} {
     ring_via [expr {$x5 + $side * ($dev(m5,ringx) - 1.0)}] [expr {$y5 - $dev(m5,ringy)}] down
 }
@@ -350,10 +273,9 @@ foreach side {-1 1} {
 # Both gate bars leave through the open right side of the ring
 set gate5 $dev(m5,gate)
 foreach side {-1 1} {
-    rect m1 [stripe m5 0] [expr {$y5 + $side * $gate5 - 0.08}] \
-        [expr {$gate_x + 0.15}] [expr {$y5 + $side * $gate5 + 0.08}]
+    rect m1 [stripe m5 0] [expr {$y5 + $side * $gate5 - 0.08}] [expr {$gate_x + 0.15}] [expr {$y5 + $side * $gate5 + 0.08}]
 }
-vbar m1 $gate_x [expr {$y5 - $gate5 - 0.08}] $g_y $wire
+bar m1 $wire $gate_x [expr {$y5 - $gate5 - 0.08}] $g_y
 
 # -----------------------------------------------------------------------------
 # M4 follower, even stripes to vdd and odd stripes to anode
@@ -368,23 +290,22 @@ strap m4 0 [expr {$y4 + $s4 - 0.45}] [expr {$y4 + $s4 - 0.15}]
 # anode straight down from the M4 sources to the M5 drains
 set anode_y1 [expr {$y4 - $s4 + 0.3}]
 set anode_y2 [expr {$y5 + $s5 - 0.3}]
-vbar m2 $x4 $anode_y2 $anode_y1 $strap
+bar m2 $strap $x4 $anode_y2 $anode_y1
 
 # vdd riser from the drain strap to the rail
 set vdd4_x [stripe m4 [expr {$dev(m4,ng) / 2 * 2}]]
-stack 2 3 $vdd4_x [expr {$y4 + $s4 - 0.3}]
-vbar m3 $vdd4_x $rail_y [expr {$y4 + $s4 - 0.3}] $supply
+stack $vdd4_x [expr {$y4 + $s4 - 0.3}] 2 3 $via_pad $via_cut 1
+bar m3 $supply $vdd4_x $rail_y [expr {$y4 + $s4 - 0.3}]
 
 # M4 ring joins the M5 ring below it
 foreach side {-1 1} {
-    vbar m1 [expr {$x4 + $side * ($dev(m4,ringx) - 0.5)}] \
-        [expr {$y5 + $dev(m5,ringy) - 0.08}] [expr {$y4 - $dev(m4,ringy) + 0.08}] $wire
+    bar m1 $wire [expr {$x4 + $side * ($dev(m4,ringx) - 0.5)}] [expr {$y5 + $dev(m5,ringy) - 0.08}] [expr {$y4 - $dev(m4,ringy) + 0.08}]
 }
 
 # Gate leaves through the open top of the ring and climbs to CC
-vbar m1 $x4 [expr {$y4 + $dev(m4,gate)}] $g_y $wire
-stack 1 5 $x4 $g_y
-hwire m5 $dev(cc,x) $x4 $g_y 0.5
+bar m1 $wire $x4 [expr {$y4 + $dev(m4,gate)}] $g_y
+stack $x4 $g_y 1 5 $via_pad $via_cut 1
+track m5 0.5 $dev(cc,x) $g_y $x4 $g_y
 
 # -----------------------------------------------------------------------------
 # Hold column, MH over the MDP and MDN driver
@@ -397,19 +318,19 @@ set vdd_x [expr {$xh - $column + 0.2}]
 
 # MH drain (middle stripe) to g, sources (outer stripes) to vgb
 strap mh 1 [expr {$yh + $sh - 0.45}] [expr {$yh + $sh - 0.15}]
-vwire m2 $xh [expr {$yh + $sh - 0.3}] $g_y $wire
+track m2 $wire $xh [expr {$yh + $sh - 0.3}] $xh $g_y
 strap mh 0 [expr {$yh - $sh + 0.15}] [expr {$yh - $sh + 0.45}]
 set vgb_x [stripe mh 0]
-stack 2 3 $vgb_x [expr {$yh - $sh + 0.3}]
-vwire m3 $vgb_x [expr {$yh - $sh + 0.3}] $vgb_y $wire
+stack $vgb_x [expr {$yh - $sh + 0.3}] 2 3 $via_pad $via_cut 1
+track m3 $wire $vgb_x [expr {$yh - $sh + 0.3}] $vgb_x $vgb_y
 
 # holdb from the MH gate to the MDP and MDN drains
 set hold_x [stripe mdp 1]
 set hold_y [expr {$yh - $dev(mh,ringy) - 0.4}]
-vbar m1 $xh $hold_y [expr {$yh - $dev(mh,gate)}] $wire
-stack 1 2 $xh $hold_y
-hwire m2 $xh $hold_x $hold_y $wire
-vwire m2 $hold_x $hold_y [expr {$dev(mdn,y) - 0.1}] 0.26
+bar m1 $wire $xh $hold_y [expr {$yh - $dev(mh,gate)}]
+stack $xh $hold_y 1 2 $via_pad $via_cut 1
+track m2 $wire $xh $hold_y $hold_x $hold_y
+track m2 0.26 $hold_x $hold_y $hold_x [expr {$dev(mdn,y) - 0.1}]
 foreach name {mdp mdn} {
     stripe_via [stripe $name 1] $dev($name,y)
 }
@@ -417,35 +338,33 @@ foreach name {mdp mdn} {
 # boot_dis joins the MDP and MDN gates
 set boot_y1 [expr {$dev(mdn,y) + $dev(mdn,gate)}]
 set boot_y2 [expr {$dev(mdp,y) - $dev(mdp,gate)}]
-vbar m1 $xh $boot_y1 $boot_y2 $wire
+bar m1 $wire $xh $boot_y1 $boot_y2
 set boot_y [expr {($boot_y1 + $boot_y2) / 2.0}]
 
 # The unused gate pads of the single-finger devices are below the Metal1
 # minimum area, so widen them
-rect m1 [expr {$xh - 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) - 0.08}] \
-    [expr {$xh + 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) + 0.08}]
-rect m1 [expr {$xh - 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) - 0.08}] \
-    [expr {$xh + 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) + 0.08}]
+rect m1 [expr {$xh - 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) - 0.08}] [expr {$xh + 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) + 0.08}]
+rect m1 [expr {$xh - 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) - 0.08}] [expr {$xh + 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) + 0.08}]
 
 # MDP source to the vdd riser, MDN source to the vss rail
 set source_x [stripe mdp 0]
 stripe_via $source_x $dev(mdp,y)
-hwire m2 $vdd_x $source_x $dev(mdp,y) $wire
-stack 2 3 $vdd_x $dev(mdp,y)
+track m2 $wire $vdd_x $dev(mdp,y) $source_x $dev(mdp,y)
+stack $vdd_x $dev(mdp,y) 2 3 $via_pad $via_cut 1
 set source_x [stripe mdn 0]
 stripe_via $source_x $dev(mdn,y)
-vwire m2 $source_x [expr {$dev(mdn,y) + 0.1}] $rail_y 0.26
+track m2 0.26 $source_x [expr {$dev(mdn,y) + 0.1}] $source_x $rail_y
 
 # MH and MDP rings to vdd, MDN ring to vss
 set ring_y [expr {$yh + $sh - 0.3}]
 set ring_x [ring_via [expr {$xh - $dev(mh,ringx)}] $ring_y left]
-hwire m2 $vdd_x $ring_x $ring_y $wire
-stack 2 3 $vdd_x $ring_y
+track m2 $wire $vdd_x $ring_y $ring_x $ring_y
+stack $vdd_x $ring_y 2 3 $via_pad $via_cut 1
 ring_via [expr {$xh - $dev(mdp,ringx)}] $dev(mdp,y) left
-vbar m3 $vdd_x $rail_y [expr {$yh + $sh}] 0.4
+bar m3 0.4 $vdd_x $rail_y [expr {$yh + $sh}]
 set ring_y [ring_via $xh [expr {$dev(mdn,y) - $dev(mdn,ringy)}] down]
-vwire m1 $xh $ring_y $rail_y $wire
-stack 1 2 $xh $rail_y
+track m1 $wire $xh $ring_y $xh $rail_y
+stack $xh $rail_y 1 2 $via_pad $via_cut 1
 
 # -----------------------------------------------------------------------------
 # Resistors
@@ -458,22 +377,22 @@ chain rf
 set rh_top [expr {$dev(rh,y) + $dev(rh,term)}]
 set rh_vgb [segment rh 1]
 set rh_g   [segment rh [expr {$dev(rh,count) - 2}]]
-stack 1 2 $rh_g $rh_top
-vwire m2 $rh_g $rh_top $g_y $wire
-hwire m2 $rh_g $x4 $g_y $wire
-stack 1 3 $rh_vgb $rh_top
-vwire m3 $rh_vgb $rh_top $vgb_y $wire
-hwire m3 $rh_vgb $vgb_x $vgb_y $wire
+stack $rh_g $rh_top 1 2 $via_pad $via_cut 1
+track m2 $wire $rh_g $rh_top $rh_g $g_y
+track m2 $wire $rh_g $g_y $x4 $g_y
+stack $rh_vgb $rh_top 1 3 $via_pad $via_cut 1
+track m3 $wire $rh_vgb $rh_top $rh_vgb $vgb_y
+track m3 $wire $rh_vgb $vgb_y $vgb_x $vgb_y
 
 # RF ends to the bnf line and vbnf
 set rf_top  [expr {$dev(rf,y) + $dev(rf,term)}]
 set rf_bnf  [segment rf 1]
 set rf_vbnf [segment rf [expr {$dev(rf,count) - 2}]]
-stack 1 2 $gate_x $g_y
-hwire m2 $gate_x $bnf_x $g_y $wire
-stack 1 2 $rf_bnf $rf_top
-vwire m2 $rf_bnf $rf_top $g_y $wire
-stack 1 2 $rf_vbnf $rf_top
+stack $gate_x $g_y 1 2 $via_pad $via_cut 1
+track m2 $wire $gate_x $g_y $bnf_x $g_y
+stack $rf_bnf $rf_top 1 2 $via_pad $via_cut 1
+track m2 $wire $rf_bnf $rf_top $rf_bnf $g_y
+stack $rf_vbnf $rf_top 1 2 $via_pad $via_cut 1
 
 # -----------------------------------------------------------------------------
 # Capacitors
@@ -482,34 +401,32 @@ stack 1 2 $rf_vbnf $rf_top
 # CF top plate (bnf) leaves on TopMetal1 to the right and drops to the bnf
 # line. The strip crosses the MIM edge at right angles, because a TopMetal1
 # edge alongside the MIM must keep 0.6 um from it (MIM.e).
-vwire m2 $bnf_x $g_y $dev(cf,y) $wire
-stack 2 5 $bnf_x $dev(cf,y)
+track m2 $wire $bnf_x $g_y $bnf_x $dev(cf,y)
+stack $bnf_x $dev(cf,y) 2 5 $via_pad $via_cut 1
 topvia $bnf_x $dev(cf,y)
-hwire m6 $dev(cf,x) $bnf_x $dev(cf,y) 1.64
+track m6 1.64 $dev(cf,x) $dev(cf,y) $bnf_x $dev(cf,y)
 
 # CF bottom plate (vss) drops onto the right side of the RF ring, in the
 # plate margin outside the MIM
 ring_via [expr {$dev(rf,x) + $dev(rf,ringx)}] $dev(rf,y) right
-stack 1 5 $tie_x $dev(rf,y)
-vwire m5 $tie_x $dev(rf,y) $dev(cf,y) 0.5
+stack $tie_x $dev(rf,y) 1 5 $via_pad $via_cut 1
+track m5 0.5 $tie_x $dev(rf,y) $tie_x $dev(cf,y)
 
 # -----------------------------------------------------------------------------
 # Ports, in the order of the schematic
 # -----------------------------------------------------------------------------
 
-port_label vdd      m3 $rail_x $rail_y 1
-port_label vss      m2 $rail_x $rail_y 2
-port_label in       m6 $dev(cc,x) $dev(cc,y) 3
-port_label anode    m2 $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] 4
-port_label vgb      m3 $rh_vgb $vgb_y 5
-port_label vbnf     m2 $rf_vbnf $rf_top 6
-port_label boot_dis m1 $xh $boot_y 7
+terminal vdd m3 $rail_x $rail_y $rail_x $rail_y 1 0.15
+terminal vss m2 $rail_x $rail_y $rail_x $rail_y 2 0.15
+terminal in m6 $dev(cc,x) $dev(cc,y) $dev(cc,x) $dev(cc,y) 3 0.15
+terminal anode m2 $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] 4 0.15
+terminal vgb m3 $rh_vgb $vgb_y $rh_vgb $vgb_y 5 0.15
+terminal vbnf m2 $rf_vbnf $rf_top $rf_vbnf $rf_top 6 0.15
+terminal boot_dis m1 $xh $boot_y $xh $boot_y 7 0.15
 
 # -----------------------------------------------------------------------------
 # Write the GDS
 # -----------------------------------------------------------------------------
 
-select top cell
-file mkdir build/layout
-gds write build/layout/follower.gds
+write_gds follower
 quit -noprompt

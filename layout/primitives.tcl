@@ -8,13 +8,13 @@
 # Shapes
 # -----------------------------------------------------------------------------
 
-proc snap {value} {
+proc on_grid {value} {
     format %.3f [expr {round($value / 0.005) * 0.005}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
+        [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -24,7 +24,7 @@ proc pad {layer x y half} {
 }
 
 # straight wire between two centre points, ends half a width past them
-proc wire {layer width x1 y1 x2 y2} {
+proc track {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
@@ -58,8 +58,8 @@ proc stack {x y from to {metal 0.5} {cut 0.2} {base 0}} {
 
 # Via1 through the kit's own routine, which adds its enclosures
 proc via1 {x y {direction vert}} {
-    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] \
-        [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    box values [on_grid [expr {$x - 0.1}]] [on_grid [expr {$y - 0.1}]] \
+        [on_grid [expr {$x + 0.1}]] [on_grid [expr {$y + 0.1}]]
     # the routine measures the box in internal units
     set current [units]
     units internal
@@ -77,7 +77,7 @@ proc terminal {name layer x1 y1 x2 y2 {number 0} {half 0}} {
     if {$half > 0} {
         pad $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $half
     }
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
     label $name c $layer
     if {$number > 0} {
         port make $number
@@ -90,7 +90,7 @@ proc terminal {name layer x1 y1 x2 y2 {number 0} {half 0}} {
 
 # Instance of a generated device placed at x y; returns its outline
 proc device {name type x y args} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     magic::gencell sg13g2::$type $name {*}$args
     select cell $name
     return [box values]
@@ -99,7 +99,7 @@ proc device {name type x y args} {
 # moves a placed device so that its outline starts at x y
 proc move_device {name x y} {
     select cell $name
-    move to [snap $x] [snap $y]
+    move to [on_grid $x] [on_grid $y]
     select cell $name
     return [box values]
 }
@@ -120,7 +120,7 @@ proc device_cell {type args} {
 # instance of a generated cell centred on x y
 proc place_cell {cell x y} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x] [snap $y]
+    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
     select clear
 }
 

@@ -2,6 +2,8 @@
 # feedback.tcl  Layout of the switched rppd feedback network
 # =============================================================================
 
+source layout/primitives.tcl
+
 # -----------------------------------------------------------------------------
 # Sizes, as in cells/feedback.sch (um)
 # -----------------------------------------------------------------------------
@@ -39,87 +41,27 @@ set mdn_l       0.13
 set gap         1.0
 set channel     1.6
 set strap       0.3
-set pad         0.5
+set pad_size    0.5
 set top_pad     1.64
 
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
 
-proc snap {value} {
-    format %.3f [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# a straight wire, widened by half its width at both ends
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Metal1 gets no pad of its own, so a stack can land on a source or drain
-# column or on a landing
-proc stack {x y from to} {
-    global pad top_pad
-    for {set level [expr {max($from, 2)}]} {$level <= $to} {incr level} {
-        set size [expr {$level == 6 ? $top_pad : $pad}]
-        wire m$level $size $x $y $x $y
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set size [expr {$level == 5 ? 0.62 : 0.2}]
-        wire via$level $size $x $y $x $y
-    }
-}
-
-proc place {name x yc type args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
+# moves a placed device so that its outline starts at x and is centred on yc
+proc centre {name x yc} {
     select cell $name
-    set outline [box values]
-    shift $name $x [expr {$yc - ([lindex $outline 3] - [lindex $outline 1]) / 2.0}]
-}
-
-# moves a device so that its outline starts at x, y
-proc shift {name x y} {
-    select cell $name
-    move to [snap $x] [snap $y]
-    select cell $name
-    return [box values]
-}
-
-# findlabel leaves the box where it was when the label is missing
-proc pin {name label} {
-    box values -1000 -1000 -1000 -1000
-    findlabel $name/$label
-    set at [lrange [box values] 0 1]
-    if {[lindex $at 0] == -1000} {error "no label $label in $name"}
-    return $at
-}
-
-# centre line of a generated guard ring
-proc ring {name} {
-    instance list abutment $name
-}
-
-proc terminal {name layer x y number} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name c $layer
-    port make $number
+    lassign [box values] - y1 - y2
+    move_device $name $x [expr {$yc - ($y2 - $y1) / 2.0}]
 }
 
 proc resistor {name w l segments dummies} {
     set unit [snap [expr {double($l) / $segments}]]
-    place $name 0 0 rppd w $w l $unit nx [expr {$segments + 2 * $dummies}] guard 1 bar 0 vias 0
+    device $name rppd 0 0 w $w l $unit nx [expr {$segments + 2 * $dummies}] guard 1 bar 0 vias 0
 }
 
 proc head {name k count end} {
-    pin $name R$end[expr {$count == 1 ? "" : "_$k"}]
+    label_at $name R$end[expr {$count == 1 ? "" : "_$k"}]
 }
 
 # segments in series and dummies to the guard ring, returning both ends
@@ -150,11 +92,11 @@ proc chain {name segments dummies} {
 # x of every source and drain column of a device, and its centre y
 proc columns {name fingers} {
     if {$fingers == 1} {
-        lassign [pin $name S] xs yc
-        return [list [list $xs [lindex [pin $name D] 0]] $yc]
+        lassign [label_at $name S] xs yc
+        return [list [list $xs [lindex [label_at $name D] 0]] $yc]
     }
-    lassign [pin $name D0] x0 yc
-    set pitch [expr {[lindex [pin $name S1] 0] - $x0}]
+    lassign [label_at $name D0] x0 yc
+    set pitch [expr {[lindex [label_at $name S1] 0] - $x0}]
     set xs {}
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend xs [expr {$x0 + $k * $pitch}]
@@ -164,7 +106,7 @@ proc columns {name fingers} {
 
 # y of the gate contacts above and below a device centred on yc
 proc gates {name yc} {
-    set gy [lindex [pin $name G] 1]
+    set gy [lindex [label_at $name G] 1]
     list [expr {max($gy, 2 * $yc - $gy)}] [expr {min($gy, 2 * $yc - $gy)}]
 }
 
@@ -185,12 +127,14 @@ proc between {a b} {
 load feedback -silent
 set mos {guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1}
 
-set mdp [place MDP 0 0 sg13_lv_pmos w $mdp_w l $mdp_l nf 1 {*}$mos]
-set mdn [place MDN [expr {[lindex $mdp 2] + $gap}] 0 sg13_lv_nmos w $mdn_w l $mdn_l nf 1 {*}$mos]
-set ms  [place MS [expr {[lindex $mdn 2] + $gap}] 0 sg13_lv_nmos \
-    w [expr {$ms_w / $ms_ng}] l $ms_l nf $ms_ng {*}$mos]
-set msp [place MSP [expr {[lindex $ms 2] + $gap}] 0 sg13_lv_pmos \
-    w [expr {$msp_w / $msp_ng}] l $msp_l nf $msp_ng {*}$mos]
+device MDP sg13_lv_pmos 0 0 w $mdp_w l $mdp_l nf 1 {*}$mos
+set mdp [centre MDP 0 0]
+device MDN sg13_lv_nmos 0 0 w $mdn_w l $mdn_l nf 1 {*}$mos
+set mdn [centre MDN [expr {[lindex $mdp 2] + $gap}] 0]
+device MS sg13_lv_nmos 0 0 w [expr {$ms_w / $ms_ng}] l $ms_l nf $ms_ng {*}$mos
+set ms  [centre MS [expr {[lindex $mdn 2] + $gap}] 0]
+device MSP sg13_lv_pmos 0 0 w [expr {$msp_w / $msp_ng}] l $msp_l nf $msp_ng {*}$mos
+set msp [centre MSP [expr {[lindex $ms 2] + $gap}] 0]
 
 set row_top    [expr {max([lindex $mdp 3], [lindex $mdn 3], [lindex $ms 3], [lindex $msp 3])}]
 set row_bottom [expr {min([lindex $mdp 1], [lindex $mdn 1], [lindex $ms 1], [lindex $msp 1])}]
@@ -212,10 +156,10 @@ set rl [resistor RL $rl_w $rl_l $rl_segments $rl_dummies]
 set rf [resistor RF $rf_w $rf_l $rf_segments $rf_dummies]
 set x_rl [lindex $ms 0]
 set x_rf [expr {$x_rl + [lindex $rl 2] - [lindex $rl 0] + $gap}]
-set rf [shift RF $x_rf [expr {$row_top + $channel}]]
+set rf [move_device RF $x_rf [expr {$row_top + $channel}]]
 set in_y [lindex [head RF $rf_dummies [expr {$rf_segments + 2 * $rf_dummies}] 1] 1]
 set rl_head [lindex [head RL $rl_dummies [expr {$rl_segments + 2 * $rl_dummies}] 1] 1]
-set rl [shift RL $x_rl [expr {[lindex $rl 1] + $in_y - $rl_head}]]
+set rl [move_device RL $x_rl [expr {[lindex $rl 1] + $in_y - $rl_head}]]
 lassign [chain RF $rf_segments $rf_dummies] rf_in rf_out
 lassign [chain RL $rl_segments $rl_dummies] rl_in rl_br
 set br_y [lindex [head RL 0 [expr {$rl_segments + 2 * $rl_dummies}] 2] 1]
@@ -227,14 +171,14 @@ set br_y [lindex [head RL 0 [expr {$rl_segments + 2 * $rl_dummies}] 2] 1]
 # CL sits above the stack that takes its top plate down to br. Both
 # TopMetal1 strips to the top plates stay within the plate contact, because
 # a strip that sticks out beside it leaves TopMetal1 narrower than TM1.a
-set cl [place CL 0 0 cap_cmim w $cl_w l $cl_l]
+set cl [device CL cap_cmim 0 0 w $cl_w l $cl_l]
 set cl_size [expr {[lindex $cl 2] - [lindex $cl 0]}]
-set cl [shift CL [expr {$x_rl - 1.2 - $cl_size}] [expr {$br_y + 1.4}]]
+set cl [move_device CL [expr {$x_rl - 1.2 - $cl_size}] [expr {$br_y + 1.4}]]
 
 set x_in [between [lindex $rl 2] [lindex $rf 0]]
 set inset [expr {0.8 + $top_pad / 2}]
-set ch [place CH 0 0 cap_cmim w $ch_w l $ch_l]
-set ch [shift CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [lindex $rl 3]) + $gap}]]
+set ch [device CH cap_cmim 0 0 w $ch_w l $ch_l]
+set ch [move_device CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [lindex $rl 3]) + $gap}]]
 
 # -----------------------------------------------------------------------------
 # in
@@ -243,14 +187,14 @@ set ch [shift CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [lindex $rl 
 set x_cl_in [expr {[lindex $cl 2] + 0.6}]
 set cl_in_y [expr {min(max($in_y, [lindex $cl 1] + 0.9), [lindex $cl 3] - 0.9)}]
 stack $x_cl_in $in_y 3 5
-wire m5 $pad $x_cl_in $in_y $x_cl_in $cl_in_y
-wire m5 $pad $x_cl_in $cl_in_y [expr {[lindex $cl 2] - 0.3}] $cl_in_y
+wire m5 $pad_size $x_cl_in $in_y $x_cl_in $cl_in_y
+wire m5 $pad_size $x_cl_in $cl_in_y [expr {[lindex $cl 2] - 0.3}] $cl_in_y
 
 foreach head [list $rl_in $rf_in] {
     landing {*}$head
     stack {*}$head 1 3
 }
-wire m3 $pad $x_cl_in $in_y {*}$rf_in
+wire m3 $pad_size $x_cl_in $in_y {*}$rf_in
 
 # CH top plate comes down between RL and RF
 stack $x_in $in_y 3 6
@@ -273,9 +217,9 @@ wire m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
 # CH bottom plate
 set ch_x [expr {min(max([lindex $rf_out 0], [lindex $ch 0] + 0.3), [lindex $ch 2] - 0.3)}]
 set mid_y [between [lindex $rf 3] [lindex $ch 1]]
-wire m5 $pad {*}$rf_out [lindex $rf_out 0] $mid_y
-wire m5 $pad [lindex $rf_out 0] $mid_y $ch_x $mid_y
-wire m5 $pad $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
+wire m5 $pad_size {*}$rf_out [lindex $rf_out 0] $mid_y
+wire m5 $pad_size [lindex $rf_out 0] $mid_y $ch_x $mid_y
+wire m5 $pad_size $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
 
 # sources of the switch on the even columns, drains on the odd ones
 wire m2 $strap [lindex $ms_x 0] $out_y $x_out $out_y
@@ -378,11 +322,11 @@ wire m2 $strap $px1 $vdd_y $qx2 $vdd_y
 # Ports and output
 # -----------------------------------------------------------------------------
 
-terminal vdd   metal2 $px1 $vdd_y 1
-terminal vss   metal1 $sx1 $yc 2
-terminal in    metal3 [lindex $rl_in 0] $in_y 3
-terminal out   metal2 $x_out $yc 4
-terminal range metal3 $x_mdp_gate $range_y 5
+terminal vdd   metal2 $px1                $vdd_y   $px1                $vdd_y   1
+terminal vss   metal1 $sx1                $yc      $sx1                $yc      2
+terminal in    metal3 [lindex $rl_in 0]   $in_y    [lindex $rl_in 0]   $in_y    3
+terminal out   metal2 $x_out              $yc      $x_out              $yc      4
+terminal range metal3 $x_mdp_gate         $range_y $x_mdp_gate         $range_y 5
 
-gds write build/layout/feedback.gds
+write_gds feedback
 quit -noprompt

@@ -9,10 +9,10 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=0.5u l=50.8u model=rppd body=vss spice
 C {lab_pin.sym} 0 -30 0 0 {name=lRF_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=lRF_m sig_type=std_logic lab=out}
 T {25 kOhm high-range resistor} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=5u l=3.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=lCH_c0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 0 {name=lCH_c1 sig_type=std_logic lab=out}
-T {Cf_h about 38 fF with the drawn resistor, set by the margin at ff_hot} 30 240 0 0 0.2 0.2 {}
+T {Cf_h about 29 fF, tuned by l alone; with br-OUT one feedback capacitance, set by pm_high at ff_hot} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=lRL_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 430 0 0 {name=lRL_m sig_type=std_logic lab=br}

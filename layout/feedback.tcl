@@ -18,8 +18,9 @@ set rl_l        11.8
 set rl_segments 1
 set rl_dummies  0
 
+# Cf_h is tuned by ch_l alone, as in the schematic
 set ch_w        5.0
-set ch_l        5.0
+set ch_l        3.8
 set cl_w        8.0
 set cl_l        8.0
 
@@ -221,12 +222,15 @@ wire m5 $pad_size {*}$rf_out [lindex $rf_out 0] $mid_y
 wire m5 $pad_size [lindex $rf_out 0] $mid_y $ch_x $mid_y
 wire m5 $pad_size $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
 
-# sources of the switch on the even columns, drains on the odd ones
-wire m2 $strap [lindex $ms_x 0] $out_y $x_out $out_y
+# Sources of the switch on the even columns, drains on the odd ones. The
+# straps run on Metal3 because on Metal2 they couple br to out across every
+# column they pass, and that coupling sits beside Cf_h in the high range.
+wire m3 $strap [lindex $ms_x 0] $out_y $x_out $out_y
+stack $x_out $out_y 2 3
 foreach xs [list $ms_x $msp_x] {
     set k 0
     foreach x $xs {
-        stack $x [expr {$k % 2 == 0 ? $out_y : $br_strap_y}] 1 2
+        stack $x [expr {$k % 2 == 0 ? $out_y : $br_strap_y}] 1 3
         incr k
     }
 }
@@ -237,10 +241,11 @@ foreach xs [list $ms_x $msp_x] {
 
 set x_rl_br [lindex $rl_br 0]
 set x_br_last [lindex $msp_x end-[expr {$msp_ng % 2 == 0 ? 1 : 0}]]
-wire m2 $strap [expr {min($x_rl_br, [lindex $ms_x 1])}] $br_strap_y $x_br_last $br_strap_y
+wire m3 $strap [expr {min($x_rl_br, [lindex $ms_x 1])}] $br_strap_y $x_br_last $br_strap_y
 landing {*}$rl_br
 stack {*}$rl_br 1 2
 wire m2 $strap {*}$rl_br $x_rl_br $br_strap_y
+stack $x_rl_br $br_strap_y 2 3
 
 # CL top plate comes down below CL
 set x_cl_br [expr {[lindex $cl 2] - $inset}]

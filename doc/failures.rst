@@ -74,10 +74,29 @@ In weak inversion the 2% knee is about 3.9 thermal voltages, 78 mV at -40 C and 
 
 The amplifier copies that read M1's and M2's knees first broke the bench in three ways. A PMOS switch with its gate at 0 V does not conduct while its source is near 0 V, so the M1 copy's gate now sits at -0.5 V. The copies made every point of the dc sweep fall back to a transient operating point, so their supply now ramps from 0 V and they are off in that sweep. A hierarchical node name on an instance line is a new, floating node in ngspice, so VBC reaches the copy through a behavioural source.
 
-15 Bandwidth lost to the drawn feedback resistor
-================================================
+15 Bandwidth lost to the drawn feedback network
+===============================================
 
-With the amplifier and the follower extracted the high range kept 75.9 MHz at ss_cold, but with the feedback network drawn it fell to 67.1 MHz there, while the high-range margin at ff_hot rose from 62 deg to 66 deg. The drawn 25 kOhm resistor, four rppd segments with their heads and straps, adds its own distributed capacitance, which acts with the peaking capacitor. Cf_h was trimmed from 5.75 um to 5 um square, which gave 75.9 MHz at ss_hot and 61.3 deg at ff_hot.
+With the amplifier and the follower extracted the high range kept 75.9 MHz at ss_cold, but with the feedback network drawn it fell to 67.1 MHz there, while the high-range margin at ff_hot rose from 62 deg to 66 deg. The loss was first put down to the distributed capacitance of the drawn 25 kOhm resistor, and Cf_h was trimmed from 5.75 um to 5 um square, which gave 75.9 MHz at ss_hot and 61.3 deg at ff_hot.
+
+The larger part is the coupling from the branch node br to OUT. In the high range the low branch is open at its output end, so Cf_l (about 100 fF) in series with the br-OUT capacitance stands across Rf beside Cf_h, and because Cf_l is ten times larger the pair adds about the br-OUT capacitance itself. The drawn network had 10.3 fF there. With the feedback network alone extracted, deleting that one capacitor from the netlist raised the high range from 91.3 MHz to 99.5 MHz at tt and from 77.9 MHz to 85.3 MHz at ss_hot, but pm_high at ff_hot fell from 59.9 deg to 54.7 deg with 1.2 dB of peaking.
+
+Extractions with parts of the wiring removed put 9.6 fF of the 10.3 fF between the interleaved source and drain columns of the transmission gate (4.9 fF in the NMOS half, 4.7 fF in the PMOS half). That part grows with the total width, not with the number of fingers, and stays. The other 0.7 fF lay in the Metal2 straps where they cross the other net's columns. IN-OUT had 0.56 fF of wiring, nearly all where the TopMetal1 strip to the top plate of CH crosses the Metal5 margin of its bottom plate, which no route avoids.
+
+The straps now run on Metal3, which leaves 10.1 fF of br-OUT and 0.51 fF of IN-OUT. Cf_h, the br-OUT coupling and the resistor's own capacitance are treated as one feedback capacitance, set on the extracted core (amplifier, follower and feedback network drawn, bias as schematic) from pm_high at ff_hot with 2 deg to spare over the 55 deg row. CH went from 5 um by 5 um (38.3 fF) to 5 um by 3.8 um (29.2 fF), and only its length is tuned. The high range then gives the figures in the following table.
+
+==========  ==============  ==============  ============
+Corner      pm_high (deg)   bw_high (MHz)   peaking (dB)
+==========  ==============  ==============  ============
+tt          63.2            96.3            0.33
+ss_cold     71.5            85.8            0.00
+ss_hot      66.0            83.1            0.16
+ff_cold     62.3            109.5           0.40
+ff_hot      57.1            105.9           0.88
+ff_hot_low  58.7            101.2           0.75
+==========  ==============  ==============  ============
+
+The bandwidth at ss_hot rose from 75.6 MHz to 83.1 MHz. The low range keeps at least 204.8 MHz and 64.2 deg at every corner. The 90 MHz stretch row is still missed at both slow corners, because the damping spreads over the corners (pm_high runs from 57.1 deg at ff_hot to 71.5 deg at ss_cold).
 
 16 Switch share at a crossing
 =============================

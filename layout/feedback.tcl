@@ -57,7 +57,7 @@ proc centre {name x yc} {
 }
 
 proc resistor {name w l segments dummies} {
-    set unit [snap [expr {double($l) / $segments}]]
+    set unit [on_grid [expr {double($l) / $segments}]]
     device $name rppd 0 0 w $w l $unit nx [expr {$segments + 2 * $dummies}] guard 1 bar 0 vias 0
 }
 
@@ -75,15 +75,15 @@ proc chain {name segments dummies} {
         foreach k [list 0 [expr {$count - 1}]] {
             lassign [head $name $k $count 1] xt yt
             lassign [head $name $k $count 2] xb yb
-            wire m1 0.26 $xt $yt $xt $ry2
-            wire m1 0.26 $xb $yb $xb $ry1
+            track m1 0.26 $xt $yt $xt $ry2
+            track m1 0.26 $xb $yb $xb $ry1
         }
     }
 
     # series links
     for {set k $dummies} {$k < $dummies + $segments - 1} {incr k} {
         set end [expr {($k - $dummies) % 2 == 0 ? 2 : 1}]
-        wire m1 0.3 {*}[head $name $k $count $end] {*}[head $name [expr {$k + 1}] $count $end]
+        track m1 0.3 {*}[head $name $k $count $end] {*}[head $name [expr {$k + 1}] $count $end]
     }
 
     set last [expr {$dummies + $segments - 1}]
@@ -188,14 +188,14 @@ set ch [move_device CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [linde
 set x_cl_in [expr {[lindex $cl 2] + 0.6}]
 set cl_in_y [expr {min(max($in_y, [lindex $cl 1] + 0.9), [lindex $cl 3] - 0.9)}]
 stack $x_cl_in $in_y 3 5
-wire m5 $pad_size $x_cl_in $in_y $x_cl_in $cl_in_y
-wire m5 $pad_size $x_cl_in $cl_in_y [expr {[lindex $cl 2] - 0.3}] $cl_in_y
+track m5 $pad_size $x_cl_in $in_y $x_cl_in $cl_in_y
+track m5 $pad_size $x_cl_in $cl_in_y [expr {[lindex $cl 2] - 0.3}] $cl_in_y
 
 foreach head [list $rl_in $rf_in] {
     landing {*}$head
     stack {*}$head 1 3
 }
-wire m3 $pad_size $x_cl_in $in_y {*}$rf_in
+track m3 $pad_size $x_cl_in $in_y {*}$rf_in
 
 # CH top plate comes down between RL and RF
 stack $x_in $in_y 3 6
@@ -206,26 +206,26 @@ rect m6 [expr {$x_in - $top_pad / 2}] $in_y [expr {$x_in + $top_pad / 2}] [expr 
 # -----------------------------------------------------------------------------
 
 set x_out [expr {max([lindex $rf 2], [lindex $msp 2]) + 0.5}]
-set off [snap [expr {min($ms_w / $ms_ng, $msp_w / $msp_ng) / 4.0}]]
+set off [on_grid [expr {min($ms_w / $ms_ng, $msp_w / $msp_ng) / 4.0}]]
 set out_y [expr {$yc - $off}]
 set br_strap_y [expr {$yc + $off}]
 
 landing {*}$rf_out
 stack {*}$rf_out 1 5
-wire m2 $strap {*}$rf_out $x_out [lindex $rf_out 1]
-wire m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
+track m2 $strap {*}$rf_out $x_out [lindex $rf_out 1]
+track m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
 
 # CH bottom plate
 set ch_x [expr {min(max([lindex $rf_out 0], [lindex $ch 0] + 0.3), [lindex $ch 2] - 0.3)}]
 set mid_y [between [lindex $rf 3] [lindex $ch 1]]
-wire m5 $pad_size {*}$rf_out [lindex $rf_out 0] $mid_y
-wire m5 $pad_size [lindex $rf_out 0] $mid_y $ch_x $mid_y
-wire m5 $pad_size $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
+track m5 $pad_size {*}$rf_out [lindex $rf_out 0] $mid_y
+track m5 $pad_size [lindex $rf_out 0] $mid_y $ch_x $mid_y
+track m5 $pad_size $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
 
 # Sources of the switch on the even columns, drains on the odd ones. The
 # straps run on Metal3 because on Metal2 they couple br to out across every
 # column they pass, and that coupling sits beside Cf_h in the high range.
-wire m3 $strap [lindex $ms_x 0] $out_y $x_out $out_y
+track m3 $strap [lindex $ms_x 0] $out_y $x_out $out_y
 stack $x_out $out_y 2 3
 foreach xs [list $ms_x $msp_x] {
     set k 0
@@ -241,16 +241,16 @@ foreach xs [list $ms_x $msp_x] {
 
 set x_rl_br [lindex $rl_br 0]
 set x_br_last [lindex $msp_x end-[expr {$msp_ng % 2 == 0 ? 1 : 0}]]
-wire m3 $strap [expr {min($x_rl_br, [lindex $ms_x 1])}] $br_strap_y $x_br_last $br_strap_y
+track m3 $strap [expr {min($x_rl_br, [lindex $ms_x 1])}] $br_strap_y $x_br_last $br_strap_y
 landing {*}$rl_br
 stack {*}$rl_br 1 2
-wire m2 $strap {*}$rl_br $x_rl_br $br_strap_y
+track m2 $strap {*}$rl_br $x_rl_br $br_strap_y
 stack $x_rl_br $br_strap_y 2 3
 
 # CL top plate comes down below CL
 set x_cl_br [expr {[lindex $cl 2] - $inset}]
 stack $x_cl_br $br_y 2 6
-wire m2 $strap $x_cl_br $br_y $x_rl_br $br_y
+track m2 $strap $x_cl_br $br_y $x_rl_br $br_y
 rect m6 [expr {$x_cl_br - $top_pad / 2}] $br_y [expr {$x_cl_br + $top_pad / 2}] [expr {[lindex $cl 1] + 1.3}]
 
 # -----------------------------------------------------------------------------
@@ -267,13 +267,13 @@ set x_ms_gate [lindex $ends [expr {abs([lindex $ends 1] - $x_rl_br) > abs([linde
 set channel_y [expr {$row_top + $channel / 2}]
 stack $x_mdp_drain $yc 1 2
 stack $x_mdn_drain $yc 1 2
-wire m2 $strap $x_mdp_drain $yc $x_climb $yc
+track m2 $strap $x_mdp_drain $yc $x_climb $yc
 stack $x_climb $yc 2 3
 landing $x_ms_gate $ms_gate_top
 stack $x_ms_gate $ms_gate_top 1 3
-wire m3 $strap $x_climb $yc $x_climb $channel_y
-wire m3 $strap $x_climb $channel_y $x_ms_gate $channel_y
-wire m3 $strap $x_ms_gate $channel_y $x_ms_gate $ms_gate_top
+track m3 $strap $x_climb $yc $x_climb $channel_y
+track m3 $strap $x_climb $channel_y $x_ms_gate $channel_y
+track m3 $strap $x_ms_gate $channel_y $x_ms_gate $ms_gate_top
 
 # -----------------------------------------------------------------------------
 # range
@@ -286,9 +286,9 @@ set x_mdn_gate [between {*}$mdn_x]
 foreach {x y} [list $x_mdp_gate $mdp_gate_bottom $x_mdn_gate $mdn_gate_bottom $x_msp_gate $msp_gate_bottom] {
     landing $x $y
     stack $x $y 1 3
-    wire m3 $strap $x $y $x $range_y
+    track m3 $strap $x $y $x $range_y
 }
-wire m3 $strap $x_mdp_gate $range_y $x_msp_gate $range_y
+track m3 $strap $x_mdp_gate $range_y $x_msp_gate $range_y
 landing $x_mdp_gate $mdp_gate_top
 landing $x_mdn_gate $mdn_gate_top
 
@@ -304,24 +304,24 @@ lassign [ring MSP] qx1 qy1 qx2 qy2
 lassign [ring RL] lx1 ly1 lx2 ly2
 lassign [ring RF] fx1 fy1 fx2 fy2
 foreach {x drain x1 x2} [list [lindex $mdp_x 0] $x_mdp_drain $px1 $px2 $x_mdn_source $x_mdn_drain $nx1 $nx2] {
-    wire m1 0.26 $x $yc [expr {$x < $drain ? $x1 : $x2}] $yc
+    track m1 0.26 $x $yc [expr {$x < $drain ? $x1 : $x2}] $yc
 }
 
 # vss rings joined
-wire m1 0.3 $nx2 $yc $sx1 $yc
+track m1 0.3 $nx2 $yc $sx1 $yc
 set x_vss [expr {max($lx1, $sx1) + 0.2}]
-wire m1 0.3 $x_vss $sy2 $x_vss $ly1
+track m1 0.3 $x_vss $sy2 $x_vss $ly1
 set vss_y [between [expr {max($ly1, $fy1)}] [expr {min($ly2, $fy2)}]]
-wire m1 0.3 $lx2 $vss_y $fx1 $vss_y
+track m1 0.3 $lx2 $vss_y $fx1 $vss_y
 
 # vdd rail below the row
 set vdd_y [expr {$row_bottom - 0.6}]
 foreach {x y} [list $px1 $py1 $qx2 $qy1] {
-    wire m1 0.3 $x $y $x $y
+    track m1 0.3 $x $y $x $y
     stack $x $y 1 2
-    wire m2 $strap $x $y $x $vdd_y
+    track m2 $strap $x $y $x $vdd_y
 }
-wire m2 $strap $px1 $vdd_y $qx2 $vdd_y
+track m2 $strap $px1 $vdd_y $qx2 $vdd_y
 
 # -----------------------------------------------------------------------------
 # Ports and output

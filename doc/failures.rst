@@ -128,3 +128,22 @@ Once range_ctrl released its reset two clock edges later, the bench's short-puls
 
 The first closed loop built from the block benches took the photocurrent as entering IN alone. It enters the anode too, which the follower drives, so part of it returns to IN through the junction. Without that term the loop lagged the transistors by 7 degrees at 100 MHz and put the model's low-range bandwidth 9% high at tt. The input-admittance bench now injects a current into the anode with IN and OUT held, and the fit takes the returned share. The errors at tt are +0.74% (high range) and +0.20% (low range).
 
+
+22 Reverse bias under full light
+================================
+
+The reverse-bias row was read in the dark only. At full-scale light the photocurrent leaves the follower through the anode, so M4 carries less current and its Vgs falls, and IN drops by OUT over the amplifier's gain. At ss_cold the anode rose 18.6 mV and IN fell 10.2 mV at 30 uA in the low range, and the reverse bias fell from 0.262 V in the dark to 0.249 V at the high range's 6 uA and 0.233 V at the low range's 30 uA. The window at ss_cold is narrow, because the sink's knee lies at 74 mV and the anode may sit only about 6 mV higher than that in the dark. The headroom bench at ss_cold (schematic bias) gave the following figures.
+
+=========================  =========  ========  ==========  ==========
+Change                     Dark (V)   Sink (mV) 6 uA (V)    30 uA (V)
+=========================  =========  ========  ==========  ==========
+none, divider 16 of 100    0.262      +23.7     0.249       0.233
+divider 12 of 100          0.276      +9.5      0.263       0.247
+sink at 150 uA             0.288      -10.6     0.276       0.264
+sink at 150 uA, 18 of 100  0.283      -5.4      0.270       0.256
+sink at 125 uA, 14 of 100  0.282      -0.2      0.270       0.259
+divider 11 of 100          0.280      +5.9      0.267       0.251
+divider 2 of 19 units      0.281      +4.6      0.268       0.252
+=========================  =========  ========  ==========  ==========
+
+More sink current makes the anode move less with light, but it raises the sink's knee by as much, so the divider alone was kept. The divider is now 2 of 19 units of 5.5 um, and the new rows reverse_bias_full_high and reverse_bias_full_low hold 0.25 V at ss_cold. The cost is 1 MHz of high-range bandwidth at ss_hot and a bootstrap ratio 0.01 lower, because the sink sits nearer its knee and the follower's gain falls with its output resistance.

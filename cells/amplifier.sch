@@ -40,10 +40,6 @@ C {sg13g2_pr/cap_cmim.sym} 220 400 0 0 {name=CX model=cap_cmim w=60u l=60u m=1 s
 C {lab_pin.sym} 220 370 0 0 {name=lCX_c0 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 220 430 0 0 {name=lCX_c1 sig_type=std_logic lab=vss}
 T {output shunt, damps the loop at a zero well below its crossover} 250 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 440 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 440 170 0 0 {name=lCW1_c0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 440 230 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {OUT wire to the shunt} 470 240 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=in}

@@ -2,15 +2,24 @@
 # amplifier.tcl  Magic layout of the cascoded amplifier
 # =============================================================================
 
+source layout/primitives.tcl
+
 # -----------------------------------------------------------------------------
 # Sizes, as in cells/amplifier.sch (w is finger_w times fingers, um)
 # -----------------------------------------------------------------------------
 
 #               finger_w  fingers  length
-set size(M1)  {  5.5      10       0.13 }
+set size(M1)  {  5.5      12       0.13 }
 set size(M2)  { 11        60       0.13 }
-set size(M3)  {  5        10       1.0  }
+set size(M3)  {  5        12       1.0  }
 set size(MCL) {  4         1       0.13 }
+
+#               width  length
+set size(RX)  {  1     15 }
+
+# CX is split into equal plates, the largest that the generator draws
+#               side  columns  rows
+set size(CX)  { 30    2        2 }
 
 # -----------------------------------------------------------------------------
 # Generator geometry and spacings (um)
@@ -32,44 +41,17 @@ set row_gap      1.50
 set bar          0.30
 set bar_inset    0.10
 set wire         0.20
+set shunt_gap    2.00
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {x y {direction vert}} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
-        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    # the kit's via routine measures the box in internal units
-    set current [units]
-    units internal
-    sg13g2::via1_draw $direction
-    units {*}$current
-}
-
-proc pin {name layer x1 y1 x2 y2 {index 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
-
+# kit MOS with a guard ring; M1 keeps its dummy gates apart
 proc place {name type x y fingers} {
     lassign $::size($name) width count length
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$type $name w $width l $length nf $fingers \
-        guard 1 viasrc 0 viadrn 0 viagate 0 \
-        conn_gates [expr {$name ne "M1"}]
+    device $name $type $x $y w $width l $length nf $fingers \
+        guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$name ne "M1"}]
     set ::device($name) [list $x $y $width $length $fingers]
 }
 
@@ -119,7 +101,7 @@ proc bar_high {name inset} {
 # vias on the given strips and an m2 bar from x1 to x2
 proc strap {name strips y x1 x2} {
     foreach k $strips {
-        via [strip_x $name $k] $y
+        via1 [strip_x $name $k] $y
     }
     rect metal2 $x1 [expr {$y - $::bar / 2.0}] $x2 [expr {$y + $::bar / 2.0}]
 }
@@ -209,7 +191,7 @@ set vdd_y [bar_high M1 $bar_inset]
 strap M1 [concat 0 [strips 1 [expr {$fingers1 + 1}] 2] $total1] $vdd_y \
     [expr {[ring_left M1] - 0.15}] [expr {[ring_left M2] + 0.15}]
 foreach x [list [ring_left M1] [ring_right M1] [ring_left M2]] {
-    via $x $vdd_y
+    via1 $x $vdd_y
 }
 
 # out: even M2 strips up to the odd M3 strips
@@ -228,7 +210,7 @@ set vss_y [bar_high M3 $bar_inset]
 strap M3 [strips 0 $fingers3 2] $vss_y \
     [expr {[ring_left M3] - 0.15}] [expr {[ring_right M3] + 0.15}]
 foreach x [list [ring_left M3] [ring_right M3]] {
-    via $x $vss_y
+    via1 $x $vss_y
 }
 
 # -----------------------------------------------------------------------------
@@ -241,7 +223,7 @@ set in_y [bar_low MCL 0]
 strap MCL [strips 1 $fingersc 2] $in_y \
     [expr {[strip_x MCL 1] - 0.15}] [expr {[strip_x MCL [last_like 1 $fingersc]] + 0.15}]
 set in_gate [expr {$y1 + $w1 + $gate_top}]
-via $in_x $in_gate horz
+via1 $in_x $in_gate horz
 rect metal2 [expr {$in_x - $wire / 2.0}] $in_gate [expr {$in_x + $wire / 2.0}] $in_y
 
 # vdd: even MCL strips, left past the ring and down onto the M1 ring
@@ -249,7 +231,7 @@ set vddc_y [bar_high MCL 0]
 set drop_x [expr {[ring_left MCL] - 0.6}]
 strap MCL [strips 0 $fingersc 2] $vddc_y [expr {$drop_x - 0.15}] \
     [expr {[strip_x MCL [last_like 0 $fingersc]] + 0.15}]
-via $drop_x [ring_high M1] horz
+via1 $drop_x [ring_high M1] horz
 rect metal2 [expr {$drop_x - $wire / 2.0}] [ring_high M1] \
     [expr {$drop_x + $wire / 2.0}] $vddc_y
 
@@ -270,6 +252,63 @@ rect metal1 [expr {$link_x - 0.15}] [expr {$link_y - 0.15}] [ring_left M3] \
     [expr {$link_y + 0.15}]
 
 # -----------------------------------------------------------------------------
+# Output shunt
+# -----------------------------------------------------------------------------
+# RX stands right of M2 with its top contact level with the out bar, and the
+# CX plates lie further right. The plates abut, so their Metal5 bottom plates
+# merge into one vss plate, and one TopMetal1 sheet joins the top plates.
+
+lassign $size(RX) rx_w rx_l
+lassign $size(CX) cx_side cx_columns cx_rows
+set out2_end [strip_x M2 [last_like 0 $fingers2]]
+set out2_y [bar_high M2 $bar_inset]
+
+set rx_bottom [lindex [device RX rppd 0 0 w $rx_w l $rx_l bar 0 guard 1 vias 0] 1]
+set rx_drop [expr {[lindex [label_at RX R1] 1] - $rx_bottom}]
+lassign [move_device RX [expr {[ring_right M2] + $shunt_gap}] [expr {$out2_y - $rx_drop}]] \
+    rx_left rx_bottom rx_right rx_high
+lassign [label_at RX R1] rx_top_x rx_top_y
+lassign [label_at RX R2] rx_end_x rx_end_y
+
+# out: the M2 drain bar runs on to the top contact
+rect metal2 $out2_end [expr {$out2_y - $wire / 2.0}] $rx_top_x [expr {$out2_y + $wire / 2.0}]
+via1 $rx_top_x $rx_top_y
+
+# vss: the RX ring, up its right side to the level of the M3 vss bar
+set ring_x [expr {$rx_right - 0.38}]
+set vss_x  [expr {$rx_right + 0.6}]
+set tie_y  [expr {($rx_bottom + $rx_high) / 2.0}]
+via1 $ring_x $tie_y
+rect metal2 $ring_x [expr {$tie_y - $wire / 2.0}] $vss_x [expr {$tie_y + $wire / 2.0}]
+bar metal2 $wire $vss_x [expr {$tie_y - $wire / 2.0}] [expr {$vss_y + $wire / 2.0}]
+rect metal2 [ring_right M3] [expr {$vss_y - $wire / 2.0}] $vss_x [expr {$vss_y + $wire / 2.0}]
+
+# nx: bottom contact out on Metal2, then up to TopMetal1 beside the plates
+set nx_x [expr {$vss_x + 1.5}]
+via1 $rx_end_x $rx_end_y
+rect metal2 $rx_end_x [expr {$rx_end_y - $wire / 2.0}] $nx_x [expr {$rx_end_y + $wire / 2.0}]
+stack $nx_x $rx_end_y 2 6
+
+set cx_pitch [expr {$cx_side + 1.2}]
+set cx_x [expr {$nx_x + 2.0}]
+set cx_y [expr {$rx_end_y - 4.0}]
+for {set column 0} {$column < $cx_columns} {incr column} {
+    for {set row 0} {$row < $cx_rows} {incr row} {
+        device CX$column$row cap_cmim [expr {$cx_x + $column * $cx_pitch}] \
+            [expr {$cx_y + $row * $cx_pitch}] w $cx_side l $cx_side
+    }
+}
+set cx_right [expr {$cx_x + $cx_columns * $cx_pitch}]
+set cx_high  [expr {$cx_y + $cx_rows * $cx_pitch}]
+rect m6 [expr {$cx_x + 0.8}] [expr {$cx_y + 0.8}] [expr {$cx_right - 0.8}] [expr {$cx_high - 0.8}]
+rect m6 [expr {$nx_x - 0.82}] [expr {$rx_end_y - 0.82}] [expr {$cx_x + 2.0}] [expr {$rx_end_y + 0.82}]
+
+# bottom plates to vss
+set plate_y [expr {$tie_y + 2.0}]
+stack $vss_x $plate_y 2 5
+rect m5 [expr {$vss_x - 0.25}] [expr {$plate_y - 0.25}] [expr {$cx_x + 0.3}] [expr {$plate_y + 0.25}]
+
+# -----------------------------------------------------------------------------
 # Ports and the cascode node label
 # -----------------------------------------------------------------------------
 
@@ -279,28 +318,28 @@ set gate1 [expr {$y1 + $w1 + $gate_top}]
 set gate2 [expr {$y2 + $w2 + $gate_top}]
 set gate3 [expr {$y3 + $gate_bottom}]
 set gatec [expr {$yc + $wc + $gate_top}]
-
-pin vdd metal2 [expr {[ring_left M1] - 0.15}] [expr {$vdd_y - 0.15}] \
-    [expr {[ring_left M1] + 0.15}] [expr {$vdd_y + 0.15}] 1
-pin vss metal2 [expr {[ring_left M3] - 0.15}] [expr {$vss_y - 0.15}] \
-    [expr {[ring_left M3] + 0.15}] [expr {$vss_y + 0.15}] 2
-pin in metal1 [expr {[gate_x M1 1] - $pad_half}] [expr {$gate1 - $row_half}] \
-    [expr {[gate_x M1 1] + $pad_half}] [expr {$gate1 + $row_half}] 3
 set out_y [expr {($out2_y + $out3_y) / 2.0}]
-pin out metal2 [expr {$out_x - 0.3}] [expr {$out_y - 0.3}] \
-    [expr {$out_x + 0.3}] [expr {$out_y + 0.3}] 4
-pin vbn metal1 [expr {[gate_x M3 0] - 0.3}] [expr {$gate3 - $row_half}] \
-    [expr {[gate_x M3 0] + 0.3}] [expr {$gate3 + $row_half}] 5
-pin vbc metal1 [expr {[gate_x M2 [expr {$fingers2 - 1}]] - 0.3}] [expr {$gate2 - $row_half}] \
-    [expr {[gate_x M2 [expr {$fingers2 - 1}]] + 0.3}] [expr {$gate2 + $row_half}] 6
-pin vcl metal1 $pad_left [expr {$gatec - $row_half}] $pad_right [expr {$gatec + $row_half}] 7
-pin n1 metal2 [expr {[ring_right M1] + 0.2}] [expr {$n1_y - 0.15}] \
-    [expr {[ring_right M1] + 0.5}] [expr {$n1_y + 0.15}]
+set vbc_x [gate_x M2 [expr {$fingers2 - 1}]]
+
+#        name  layer   x1                                y1                        x2                                y2                        number
+set ports [list \
+    vdd  metal2 [expr {[ring_left M1] - 0.15}]     [expr {$vdd_y - 0.15}]    [expr {[ring_left M1] + 0.15}]     [expr {$vdd_y + 0.15}]    1 \
+    vss  metal2 [expr {[ring_left M3] - 0.15}]     [expr {$vss_y - 0.15}]    [expr {[ring_left M3] + 0.15}]     [expr {$vss_y + 0.15}]    2 \
+    in   metal1 [expr {[gate_x M1 1] - $pad_half}] [expr {$gate1 - $row_half}] [expr {[gate_x M1 1] + $pad_half}] [expr {$gate1 + $row_half}] 3 \
+    out  metal2 [expr {$out_x - 0.3}]              [expr {$out_y - 0.3}]     [expr {$out_x + 0.3}]              [expr {$out_y + 0.3}]     4 \
+    vbn  metal1 [expr {[gate_x M3 0] - 0.3}]       [expr {$gate3 - $row_half}] [expr {[gate_x M3 0] + 0.3}]     [expr {$gate3 + $row_half}] 5 \
+    vbc  metal1 [expr {$vbc_x - 0.3}]              [expr {$gate2 - $row_half}] [expr {$vbc_x + 0.3}]            [expr {$gate2 + $row_half}] 6 \
+    vcl  metal1 $pad_left                          [expr {$gatec - $row_half}] $pad_right                       [expr {$gatec + $row_half}] 7 \
+    n1   metal2 [expr {[ring_right M1] + 0.2}]     [expr {$n1_y - 0.15}]     [expr {[ring_right M1] + 0.5}]     [expr {$n1_y + 0.15}]     0 \
+]
+foreach {name layer x1 y1 x2 y2 number} $ports {
+    rect $layer $x1 $y1 $x2 $y2
+    terminal $name $layer $x1 $y1 $x2 $y2 $number
+}
 
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
-file mkdir build/layout
-gds write build/layout/amplifier.gds
+write_gds amplifier
 quit -noprompt

@@ -47,7 +47,7 @@ set shunt_gap    2.00
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-# kit MOS with a guard ring; M1 keeps its dummy gates apart
+# kit MOS in a guard ring, gates joined except on M1 with its dummies
 proc place {name type x y fingers} {
     lassign $::size($name) width count length
     device $name $type $x $y w $width l $length nf $fingers \
@@ -261,7 +261,6 @@ rect metal1 [expr {$link_x - 0.15}] [expr {$link_y - 0.15}] [ring_left M3] \
 lassign $size(RX) rx_w rx_l
 lassign $size(CX) cx_side cx_columns cx_rows
 set out2_end [strip_x M2 [last_like 0 $fingers2]]
-set out2_y [bar_high M2 $bar_inset]
 
 set rx_bottom [lindex [device RX rppd 0 0 w $rx_w l $rx_l bar 0 guard 1 vias 0] 1]
 set rx_drop [expr {[lindex [label_at RX R1] 1] - $rx_bottom}]

@@ -36,7 +36,7 @@ T {overload clamp, conducts once IN is 0.1 V under its dark level} 250 40 0 0 0.
 C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=RX w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 170 0 0 {name=lRX_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 230 0 0 {name=lRX_m sig_type=std_logic lab=nx}
-C {sg13g2_pr/cap_cmim.sym} 220 400 0 0 {name=CX model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 400 0 0 {name=CX model=cap_cmim w=30u l=30u m=4 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lCX_c0 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 220 430 0 0 {name=lCX_c1 sig_type=std_logic lab=vss}
 T {output shunt, RX loads OUT above a few MHz and damps the loop in step with gm1} 250 440 0 0 0.2 0.2 {}

@@ -9,18 +9,14 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=0.5u l=50.8u model=rppd body=vss spice
 C {lab_pin.sym} 0 -30 0 0 {name=lRF_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=lRF_m sig_type=std_logic lab=out}
 T {25 kOhm high-range resistor} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=5u l=3.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=lCH_c0 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 230 0 0 {name=lCH_c1 sig_type=std_logic lab=out}
-T {Cf_h about 29 fF, tuned by l alone; with br-OUT one feedback capacitance, set by pm_high at ff_hot} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=lRL_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 430 0 0 {name=lRL_m sig_type=std_logic lab=br}
 T {low branch, 25k in parallel gives 2.5k plus 1/gm1} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CL model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=lCL_c0 sig_type=std_logic lab=br}
 C {lab_pin.sym} 0 630 0 0 {name=lCL_c1 sig_type=std_logic lab=in}
-T {Cf_l about 97 fF, flat low range at ss_hot} 30 640 0 0 0.2 0.2 {}
+T {Cf_l about 140 fF, alone in the low range since there is no Cf_h} 30 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MS l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=11.4p as=12.9p pd=64.56u ps=75.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 770 0 1 {name=lMS_d sig_type=std_logic lab=br}

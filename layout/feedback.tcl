@@ -18,11 +18,10 @@ set rl_l        11.8
 set rl_segments 1
 set rl_dummies  0
 
-# Cf_h is tuned by ch_l alone, as in the schematic
-set ch_w        5.0
-set ch_l        3.8
-set cl_w        8.0
-set cl_l        8.0
+# no Cf_h plate: the amplifier's output shunt damps the high range, and the
+# br-out coupling of the open switch is its feedback capacitance
+set cl_w        9.5
+set cl_l        9.5
 
 set ms_w        60.0
 set ms_ng       12
@@ -166,7 +165,7 @@ lassign [chain RL $rl_segments $rl_dummies] rl_in rl_br
 set br_y [lindex [head RL 0 [expr {$rl_segments + 2 * $rl_dummies}] 2] 1]
 
 # -----------------------------------------------------------------------------
-# Capacitors: CL left of RL, CH above RF
+# Capacitor CL left of RL
 # -----------------------------------------------------------------------------
 
 # CL sits above the stack that takes its top plate down to br. Both
@@ -176,10 +175,7 @@ set cl [device CL cap_cmim 0 0 w $cl_w l $cl_l]
 set cl_size [expr {[lindex $cl 2] - [lindex $cl 0]}]
 set cl [move_device CL [expr {$x_rl - 1.2 - $cl_size}] [expr {$br_y + 1.4}]]
 
-set x_in [between [lindex $rl 2] [lindex $rf 0]]
 set inset [expr {0.8 + $top_pad / 2}]
-set ch [device CH cap_cmim 0 0 w $ch_w l $ch_l]
-set ch [move_device CH [expr {$x_in - $inset}] [expr {max([lindex $rf 3], [lindex $rl 3]) + $gap}]]
 
 # -----------------------------------------------------------------------------
 # in
@@ -197,10 +193,6 @@ foreach head [list $rl_in $rf_in] {
 }
 track m3 $pad_size $x_cl_in $in_y {*}$rf_in
 
-# CH top plate comes down between RL and RF
-stack $x_in $in_y 3 6
-rect m6 [expr {$x_in - $top_pad / 2}] $in_y [expr {$x_in + $top_pad / 2}] [expr {[lindex $ch 1] + 1.3}]
-
 # -----------------------------------------------------------------------------
 # out
 # -----------------------------------------------------------------------------
@@ -211,20 +203,14 @@ set out_y [expr {$yc - $off}]
 set br_strap_y [expr {$yc + $off}]
 
 landing {*}$rf_out
-stack {*}$rf_out 1 5
+stack {*}$rf_out 1 2
 track m2 $strap {*}$rf_out $x_out [lindex $rf_out 1]
 track m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
 
-# CH bottom plate
-set ch_x [expr {min(max([lindex $rf_out 0], [lindex $ch 0] + 0.3), [lindex $ch 2] - 0.3)}]
-set mid_y [between [lindex $rf 3] [lindex $ch 1]]
-track m5 $pad_size {*}$rf_out [lindex $rf_out 0] $mid_y
-track m5 $pad_size [lindex $rf_out 0] $mid_y $ch_x $mid_y
-track m5 $pad_size $ch_x $mid_y $ch_x [expr {[lindex $ch 1] + 0.3}]
-
 # Sources of the switch on the even columns, drains on the odd ones. The
 # straps run on Metal3 because on Metal2 they couple br to out across every
-# column they pass, and that coupling sits beside Cf_h in the high range.
+# column they pass, and that coupling is feedback capacitance in the high
+# range.
 track m3 $strap [lindex $ms_x 0] $out_y $x_out $out_y
 stack $x_out $out_y 2 3
 foreach xs [list $ms_x $msp_x] {

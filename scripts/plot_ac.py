@@ -3,11 +3,12 @@
 # =============================================================================
 """Plot the transimpedance against frequency from the four AC benches.
 
-Usage: plot_ac.py RUNS PICTURE.png [--corner tt]
+Usage: plot_ac.py RUNS PICTURE.png [--corner tt ss_hot ff_hot] [--title TEXT]
 
 RUNS is signoff's build folder; each bench's record is read from
 RUNS/coolbeam.sim.BENCH/spec/BENCH/CORNER/ac.txt, as `signoff sim` leaves it.
-This script generated doc/transimpedance.png (make plots).
+Each corner gets a panel of its own. This script generated
+doc/transimpedance.png (make pictures).
 """
 
 import argparse
@@ -24,9 +25,9 @@ from records import MeasurementError, read_record  # noqa: E402
 
 CURVES = [
     ("ac_high",        "high range, bootstrap on",  "C0", "-"),
-    ("ac_high_noboot", "high range, bootstrap off", "C0", "--"),
+    ("ac_high_noboot", "high range, bootstrap held", "C0", "--"),
     ("ac_low",         "low range, bootstrap on",   "C1", "-"),
-    ("ac_low_noboot",  "low range, bootstrap off",  "C1", "--"),
+    ("ac_low_noboot",  "low range, bootstrap held",  "C1", "--"),
 ]
 
 
@@ -34,28 +35,31 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs")
     parser.add_argument("picture")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", nargs="+", default=["tt"])
+    parser.add_argument("--title", default="extracted")
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for bench, label, colour, style in CURVES:
-        path = os.path.join(args.runs, "coolbeam.sim.%s" % bench, "spec", bench,
-                            args.corner, "ac.txt")
-        try:
-            record = read_record(path, "frequency")
-        except (MeasurementError, OSError) as error:
-            print("plot_ac.py: %s" % error, file=sys.stderr)
-            return 1
-        tz_db = 20 * np.log10(np.abs(record.vector("v(out)", "complex")) / 1e-6)
-        axes.semilogx(record.scale, tz_db, style, color=colour, label=label)
-
-    axes.set_xlim(1e5, 2e9)
-    axes.set_ylim(40, 95)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Transimpedance (dB Ohm)")
-    axes.set_title("%s, three blocks extracted, bias schematic" % args.corner, fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower left")
+    count = len(args.corner)
+    figure, panels = plt.subplots(1, count, figsize=(3.2 * count + 0.4, 3.4), dpi=100,
+                                  sharey=True, squeeze=False)
+    for corner, axes in zip(args.corner, panels[0]):
+        for bench, label, colour, style in CURVES:
+            path = os.path.join(args.runs, "coolbeam.sim.%s" % bench, "spec", bench,
+                                corner, "ac.txt")
+            try:
+                record = read_record(path, "frequency")
+            except (MeasurementError, OSError) as error:
+                print("plot_ac.py: %s" % error, file=sys.stderr)
+                return 1
+            tz_db = 20 * np.log10(np.abs(record.vector("v(out)", "complex")) / 1e-6)
+            axes.semilogx(record.scale, tz_db, style, color=colour, label=label)
+        axes.set_xlim(1e5, 2e9)
+        axes.set_ylim(40, 95)
+        axes.set_xlabel("Frequency (Hz)")
+        axes.set_title("%s, %s" % (corner, args.title), fontsize=9)
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0][0].set_ylabel("Transimpedance (dB Ohm)")
+    panels[0][0].legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(args.picture)
     return 0

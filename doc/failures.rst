@@ -134,16 +134,73 @@ The first closed loop built from the block benches took the photocurrent as ente
 
 The reverse-bias row was read in the dark only. At full-scale light the photocurrent leaves the follower through the anode, so M4 carries less current and its Vgs falls, and IN drops by OUT over the amplifier's gain. At ss_cold the anode rose 18.6 mV and IN fell 10.2 mV at 30 uA in the low range, and the reverse bias fell from 0.262 V in the dark to 0.249 V at the high range's 6 uA and 0.233 V at the low range's 30 uA. The window at ss_cold is narrow, because the sink's knee lies at 74 mV and the anode may sit only about 6 mV higher than that in the dark. The headroom bench at ss_cold (schematic bias) gave the following figures.
 
-=========================  =========  ========  ==========  ==========
-Change                     Dark (V)   Sink (mV) 6 uA (V)    30 uA (V)
-=========================  =========  ========  ==========  ==========
-none, divider 16 of 100    0.262      +23.7     0.249       0.233
-divider 12 of 100          0.276      +9.5      0.263       0.247
-sink at 150 uA             0.288      -10.6     0.276       0.264
-sink at 150 uA, 18 of 100  0.283      -5.4      0.270       0.256
-sink at 125 uA, 14 of 100  0.282      -0.2      0.270       0.259
-divider 11 of 100          0.280      +5.9      0.267       0.251
-divider 2 of 19 units      0.281      +4.6      0.268       0.252
-=========================  =========  ========  ==========  ==========
+=========================  =========  =========  ==========  ==========
+Change                     Dark (V)   Sink (mV)  6 uA (V)    30 uA (V)
+=========================  =========  =========  ==========  ==========
+none, divider 16 of 100    0.262      +23.7      0.249       0.233
+divider 12 of 100          0.276      +9.5       0.263       0.247
+sink at 150 uA             0.288      -10.6      0.276       0.264
+sink at 150 uA, 18 of 100  0.283      -5.4       0.270       0.256
+sink at 125 uA, 14 of 100  0.282      -0.2       0.270       0.259
+divider 11 of 100          0.280      +5.9       0.267       0.251
+divider 2 of 19 units      0.281      +4.6       0.268       0.252
+=========================  =========  =========  ==========  ==========
 
 More sink current makes the anode move less with light, but it raises the sink's knee by as much, so the divider alone was kept. The divider is now 2 of 19 units of 5.5 um, and the new rows reverse_bias_full_high and reverse_bias_full_low hold 0.25 V at ss_cold. The cost is 1 MHz of high-range bandwidth at ss_hot and a bootstrap ratio 0.01 lower, because the sink sits nearer its knee and the follower's gain falls with its output resistance.
+
+23 High range short of the stretch row
+======================================
+
+With Cf_h set from pm_high at ff_hot (note 15) the high range reached only 83.1 MHz at ss_hot and 85.8 MHz at ss_cold, because Rf and Cf_h both take their high values at the slow corners and the loop was overdamped there (pm_high 71.5 deg at ss_cold against 57.1 deg at ff_hot). The attempts below were run with ac_high and loop_high (``signoff sim``), the amplifier as schematic and the feedback network extracted, except the last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 15 20
+
+   * - No.
+     - Attempt
+     - bw_high at ss_hot, ss_cold, tt, ff_cold, ff_hot (MHz)
+     - pm_high at ff_hot, ss_cold (deg)
+     - Result
+   * - 1
+     - Cf_h alone, 4 um square
+     - 87.0, 91.1, 100.1, 113.2, 108.5
+     - 53.2, 67.0
+     - ss_hot short while ff_hot is under 55 deg
+   * - 1
+     - Cf_h removed, nothing else
+     - 105.5, 115.1, 118.6, 132.0, 123.6
+     - 39.8, 49.3
+     - no damping left
+   * - 2
+     - Output shunt, RX 13 um, CX 5.4 pF
+     - 90.6, 98.9, 102.5, 113.8, 106.9
+     - 58.6, 64.2
+     - met, no margin at ss_hot
+   * - 3
+     - Output shunt with CX of 2.4 pF or 1.35 pF
+     - about 90.3 at ss_hot
+     - 56.2 and 52.5 at ff_hot
+     - same bandwidth, less margin
+   * - 4
+     - M1, M2 and M3 scaled by 1.2, RX 14 um
+     - 94.7 at ss_hot
+     - 56.7 at ff_hot
+     - M2's width costs the cascode margin
+   * - 4
+     - The same with M2 cut to 528 um, RX 17 um
+     - 96.0 at ss_hot
+     - 57.6 at ff_hot
+     - cascode margin 2.2 mV, dropped
+   * - 4
+     - M1, M2 and M3 scaled by 1.4, RX 14 um
+     - 96.1 at ss_hot
+     - 56.4 at ff_hot
+     - no gain over 1.2, more power
+   * - 5
+     - M1 and M3 scaled by 1.2, RX 15 um
+     - 95.4, 102.9, 108.1, 120.0, 113.8
+     - 57.3, 64.7
+     - chosen
+
+Cf_h gave 19.9 deg of margin at ff_hot but 24.1 deg at ss_hot, so every femtofarad that held ff_hot at 55 deg overdamped the slow corners. The chosen damping is a shunt from OUT to VSS in the amplifier, an rppd of 15 um by 1 um (about 3.9 kOhm) in series with 5.4 pF of MIM that blocks DC. Above a few megahertz RX sets the conductance at OUT, and the damping it adds scales with Rf over RX, two rppd resistors, so it follows the loop's speed and not Rf Cf_h. It adds 8.9 deg at ff_hot and 8.1 deg at ss_hot, and the spread of pm_high over the corners fell from 15.2 deg to 7.4 deg. Cf_h is then removed, the br-OUT coupling of the open switch (10.1 fF) is the only feedback capacitance, and Cf_l grew from 8 um to 9.5 um square to keep the low range's two-pole shape, which the model fit needs within 5%. With the damping even, M1 and M3 were scaled by 1.2 (0.66 mA), while M2 stays at 660 um for the cascode margin. The figures of the whole drawn core are in the README.

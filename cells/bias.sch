@@ -116,14 +116,6 @@ C {sg13g2_pr/cap_cmim.sym} 660 400 0 0 {name=CN model=cap_cmim w=15u l=15u m=1 s
 C {lab_pin.sym} 660 370 0 0 {name=lCN_c0 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 660 430 0 0 {name=lCN_c1 sig_type=std_logic lab=vss}
 T {VBN filter, 0.34 pF, corner near 22 MHz} 690 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 600 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 570 0 0 {name=lCW1_c0 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 660 630 0 0 {name=lCW1_c1 sig_type=std_logic lab=vss}
-T {REF wire} 690 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 800 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 770 0 0 {name=lCW2_c0 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 660 830 0 0 {name=lCW2_c1 sig_type=std_logic lab=vss}
-T {VGB wire to the follower} 690 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 690 1000 0 0 {name=MPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 710 1030 0 1 {name=lMPC_d sig_type=std_logic lab=vcd}

@@ -102,7 +102,7 @@ set tap_out      0.6
 set riser_pitch  0.8
 set track_pitch  0.8
 set channel_gap  1.2
-set cap_gap      3.0
+set cap_gap      4.0
 set bar          0.30
 set wire         0.30
 set via_pad      0.40
@@ -481,31 +481,31 @@ foreach net $tracks {
 set channel_top [expr {$channel_bottom + ($k - 1) * $track_pitch}]
 
 # -----------------------------------------------------------------------------
-# Capacitors over the channel
+# Capacitors over the devices and the channel
 # -----------------------------------------------------------------------------
 
-# Each top plate drops on TopMetal1 across the middle of the plate's lower
-# edge to a TopVia1 below the bottom plate; each bottom plate drops on
-# Metal5 near its right edge to the vss track.
+# The plates stand side by side over the routing, which stays on Metal1 to
+# Metal4, each reaching up over the top tracks. Each top plate leaves sideways on TopMetal1 at the height of its
+# track and drops through TopVia1 in the gap after its plate, so that no
+# via meets a bottom plate. Each bottom plate drops to the vss track in its
+# margin outside the MIM.
 set x 1.0
-set cap_bottom [expr {$channel_top + $cap_gap}]
 foreach name {CG CN CCL CB} {
     lassign $cap($name) w l net
-    device $name cap_cmim $x $cap_bottom w $w l $l wmax $w lmax $l
     set size [expr {$w + 1.2}]
+    set y [expr {max(0, $track(vss) + 2.0 - $size)}]
+    device $name cap_cmim $x $y w $w l $l wmax $w lmax $l
 
-    set top_x [expr {$x + $size / 2.0}]
-    rect m6 [expr {$top_x - 0.82}] [expr {$track($net) - 0.82}] \
-        [expr {$top_x + 0.82}] [expr {$cap_bottom + 2.0}]
-    stack $top_x $track($net) 4 6
-    pad m5 $top_x $track($net) 0.41
-    lappend span($net) $top_x
+    set drop_x [expr {$x + $size + $cap_gap / 2.0}]
+    rect m6 [expr {$x + $size - 2.0}] [expr {$track($net) - 0.82}] \
+        [expr {$drop_x + 0.82}] [expr {$track($net) + 0.82}]
+    stack $drop_x $track($net) 4 6
+    pad m5 $drop_x $track($net) 0.41
+    lappend span($net) $drop_x
 
-    set bottom_x [expr {$x + $size - 1.0}]
-    rect m5 [expr {$bottom_x - 0.5}] [expr {$track(vss) - 0.5}] \
-        [expr {$bottom_x + 0.5}] [expr {$cap_bottom + 1.0}]
-    stack $bottom_x $track(vss) 4 5
-    lappend span(vss) $bottom_x
+    set margin_x [expr {$x + 0.3}]
+    stack $margin_x $track(vss) 4 5 0.5
+    lappend span(vss) $margin_x
 
     set x [expr {$x + $size + $cap_gap}]
 }

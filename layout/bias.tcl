@@ -173,7 +173,7 @@ proc place_mos {name x} {
         guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates [expr {!$dummies}]
 }
 
-# strips of one terminal: source on the outer strips, drain between
+# source strips from the outer ones inward, drain strips between them
 proc strips_of {name first} {
     lassign $::mos($name) type width fingers length dummies
     set list {}
@@ -306,9 +306,9 @@ proc short_segment {cell k} {
     }
 }
 
-# Units in series, given in order as cell and column. Even units run up,
-# odd units down; neighbours in one cell share a Metal1 link and the fold
-# to the next cell climbs on Metal2.
+# Units in series, given in order as cell and column. Even units run up
+# and odd units down. Neighbours in one cell share a Metal1 link, and the
+# fold to the next cell climbs on Metal2.
 proc chain {units} {
     for {set k 0} {$k < [llength $units] - 1} {incr k} {
         lassign [lindex $units $k] cell1 column1
@@ -328,7 +328,7 @@ proc chain {units} {
     }
 }
 
-# input head of unit k and output head of the last unit
+# head where unit k starts (in) or ends (out)
 proc unit_head {units k which} {
     lassign [lindex $units $k] cell column
     set up [expr {$k % 2 == 0}]

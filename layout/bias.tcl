@@ -56,13 +56,13 @@ set nmos_row {M3R M3S MB0 MN1 MNL MBF M5R M4R MCR}
 # Resistors and capacitors
 # -----------------------------------------------------------------------------
 
-# Anode divider in 1 um by 1 um units, top units from vbc, bottom units to
-# vss, folded over divider_rows rows of one cell each
-set divider_top    84
-set divider_bottom 16
-set divider_rows   4
+# Anode divider in 1 um by 5.5 um units, top units from vbc, bottom units
+# to vss, folded over divider_rows rows of one cell each
+set divider_top    17
+set divider_bottom 2
+set divider_rows   2
 set unit_w         1.0
-set unit_l         1.0
+set unit_l         5.5
 
 #              w     l     segments  first  last
 set res(RN)  { 0.5   40    4         ibias  vbn }
@@ -315,7 +315,7 @@ proc chain {units} {
         lassign [lindex $units [expr {$k + 1}]] cell2 column2
         set out [expr {$k % 2 ? "bottom" : "top"}]
         if {$cell1 eq $cell2} {
-            wire m1 0.29 [column_x $cell1 $column1] [head_y $cell1 $out] \
+            track m1 0.29 [column_x $cell1 $column1] [head_y $cell1 $out] \
                 [column_x $cell2 $column2] [head_y $cell2 $out]
         } else {
             set x [column_x $cell1 $column1]
@@ -323,7 +323,7 @@ proc chain {units} {
             set y2 [head_y $cell2 [expr {($k + 1) % 2 ? "top" : "bottom"}]]
             via1 $x $y1 horz
             via1 $x $y2 horz
-            wire m2 $::wire $x $y1 $x $y2
+            track m2 $::wire $x $y1 $x $y2
         }
     }
 }
@@ -365,7 +365,7 @@ foreach name $nmos_row {
 
 foreach name {RN RCL} {
     lassign $res($name) w l segments
-    set unit [snap [expr {double($l) / $segments}]]
+    set unit [on_grid [expr {double($l) / $segments}]]
     place_res $name $x 0 $w $unit [expr {$segments + 2}]
     set x [expr {$x + ($segments + 1) * ($w + $res_space) + $w + 2 * $res_edge + $device_gap}]
 }

@@ -57,15 +57,16 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@test -s $@
 	$(if $(wildcard layout/markers.py),$(PYTHON_EXE) layout/markers.py $@)
 
-# pictures for the documents, committed with their generators
+# pictures for the documents, committed with their generators; each AC
+# bench runs at every corner, because signoff sim empties its folder first
 AC_BENCHES   := ac_high ac_high_noboot ac_low ac_low_noboot
 PLOT_CORNERS := tt ss_hot ff_hot
 
 pictures: netlists $(GDS)
 	@for gds in $(GDS); do \
 	  $(PYTHON_EXE) scripts/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
-	@for bench in $(AC_BENCHES); do for corner in $(PLOT_CORNERS); do \
-	  signoff sim signoff/coolbeam.toml $$bench --corner $$corner | sed -n 1p || exit 1; done; done
+	@for bench in $(AC_BENCHES); do \
+	  signoff sim signoff/coolbeam.toml $$bench | sed -n 1p || exit 1; done
 	$(PYTHON) scripts/plot_ac.py build/signoff doc/transimpedance.png --corner $(PLOT_CORNERS) \
 	  --title "four blocks extracted"
 

@@ -60,21 +60,21 @@ C {lab_pin.sym} 240 830 0 1 {name=lM1R_d sig_type=std_logic lab=r1}
 C {lab_pin.sym} 200 800 0 0 {name=lM1R_g sig_type=std_logic lab=refin}
 C {lab_pin.sym} 240 770 0 1 {name=lM1R_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 800 0 1 {name=lM1R_b sig_type=std_logic lab=vdd}
-T {half-scale replica of M1, gate closed to REF at the top so a bench can break the loop} 250 840 0 0 0.2 0.2 {}
+T {replica of M1, 5 of its 12 fingers; gate closed to REF at the top so a bench can break the loop} 250 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 1000 0 0 {name=M2R l=0.13u w=330u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X ad=62.7p as=66p pd=341.4u ps=364u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 240 1030 0 1 {name=lM2R_d sig_type=std_logic lab=ref}
 C {lab_pin.sym} 200 1000 0 0 {name=lM2R_g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 240 970 0 1 {name=lM2R_s sig_type=std_logic lab=r1}
 C {lab_pin.sym} 240 1000 0 1 {name=lM2R_b sig_type=std_logic lab=vdd}
-T {half-scale replica of M2, gate on the second replica output} 250 1040 0 0 0.2 0.2 {}
+T {replica of M2, half its fingers; gate on the second replica output} 250 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3R l=1u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.5p as=5.5p pd=32.2u ps=32.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 -30 0 1 {name=lM3R_d sig_type=std_logic lab=ref}
 C {lab_pin.sym} 420 0 0 0 {name=lM3R_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 30 0 1 {name=lM3R_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 0 0 1 {name=lM3R_b sig_type=std_logic lab=vss}
-T {half-scale replica of M3} 470 40 0 0 0.2 0.2 {}
+T {replica of M3, 5 of its 12 fingers} 470 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 200 0 0 {name=M1S l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X ad=6.05p as=6.05p pd=35.2u ps=35.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 230 0 1 {name=lM1S_d sig_type=std_logic lab=s1}

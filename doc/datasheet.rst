@@ -5,14 +5,14 @@ coolbeam-frontend datasheet
 1 Description
 =============
 
-coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 60 MHz with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
+coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 90 MHz at every corner with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
 
-The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, and a bias block with a replica of the gain stage that sets REF. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
+The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, and a bias block with a replica of the gain stage that sets REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
 
 Every figure below is marked by what produced it:
 
-* extraction: the amplifier, the follower and the feedback network extracted from their layouts, with the bias block as a schematic with junction areas and estimated wire loads;
-* schematic: every block as a schematic;
+* extraction: all four blocks (amplifier, follower, feedback network and bias) extracted from their layouts;
+* schematic: every block as a schematic with junction areas and estimated wire loads (the 30-sample mismatch run of the offset rows);
 * model: the Verilog-A model, model/coolbeam_frontend.va, with parameters fitted from transistor block benches;
 * RTL or routed layout: range_ctrl in Icarus, or after the OpenROAD flow.
 
@@ -73,21 +73,21 @@ The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40
 
 .. include:: datasheet_rows.rst
 
-The transimpedance against frequency at typical, from the AC benches with the bootstrap on and held, is plotted below (extraction, make pictures).
+The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC benches with the bootstrap on and held, is plotted below (extraction, ``make pictures``).
 
 .. image:: transimpedance.png
 
 5 Range switching
 =================
 
-A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.15 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
+A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.18 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
 
-The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 131 ns after the RANGE edge from the low to the high range, and 88 ns after the edge from the high to the low range, with 4 uA of light. The 320 ns of the count are 2.4 times the slower of the two. The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from OUT settling to ready, at zero or more (table in section 4).
+The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 150 ns after the RANGE edge from the low to the high range, and 121 ns after the edge from the high to the low range, with 4 uA of light (clean-clone CI run of commit f961931). The 320 ns of the count are 2.1 times the slower of the two. The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from OUT settling to ready, at zero or more (table in section 4).
 
 6 Output level and swing
 ========================
 
-OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level from a half-scale replica of the gain stage, and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
+OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level from a replica of the gain stage at 5/12 of its current, and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
 
 7 Bootstrap disabled
 ====================
@@ -97,16 +97,16 @@ With BOOT_DIS at 1 the follower's gate is held at its DC level, so the anode no 
 8 Distortion and dynamic range
 ==============================
 
-THD at 4 MHz with 6 uA peak-to-peak on a 3 uA mean is the thd_high row (extraction, section 4). THD against amplitude and frequency in both ranges, and the dynamic range, come from the behavioural model with its parameters fitted at tt (``make model-sweeps``, doc/model_runs.rst). The dynamic range of each range runs from the input-referred noise (1 kHz to 60 MHz, noise_high and noise_low at tt, extraction) to the rms photocurrent of the sine whose THD on the model reaches -40 dBc at 4 MHz. The figures of the run on 2026-12-22 are given in the following table.
+THD at 4 MHz with 6 uA peak-to-peak on a 3 uA mean is the thd_high row (extraction, section 4). THD against amplitude and frequency in both ranges, and the dynamic range, come from the behavioural model with its parameters fitted at tt (``make model-sweeps``, doc/model_runs.rst). The dynamic range of each range runs from the input-referred noise (1 kHz to 60 MHz, noise_high and noise_low at tt, extraction) to the rms photocurrent of the sine whose THD on the model reaches -40 dBc at 4 MHz. The figures of the run on 2026-12-23 are given in the following table.
 
 =====  ==============  ====================  ==================
 Range  Noise (nA rms)  rms at -40 dBc (uA)   Dynamic range (dB)
 =====  ==============  ====================  ==================
-high   8.9             5.83                  56.4
-low    37.8            48.2                  62.1
+high   8.7             5.83                  56.5
+low    35.7            48.7                  62.7
 =====  ==============  ====================  ==================
 
-The model's nonlinearity is static, so its THD does not change with frequency, while on transistors the high-range THD at full scale is -83.1 dBc at 1 MHz and -64.1 dBc at 10 MHz against the model's -74 dBc (doc/model_runs.rst, section 4). The amplitude at -40 dBc lies near the output ceiling, where model and transistors agree within 4 dB. THD against amplitude at 4 MHz is plotted below (model, with transistor points, model/plot_thd.py).
+The model's nonlinearity is static, so its THD does not change with frequency, while on transistors the high-range THD at full scale is -79.7 dBc at 1 MHz and -60.4 dBc at 10 MHz against the model's -71.9 dBc (doc/model_runs.rst, section 4). The amplitude at -40 dBc lies near the output ceiling, where model and transistors agree within 4 dB. THD against amplitude at 4 MHz is plotted below (model, with transistor points, model/plot_thd.py).
 
 .. image:: model_thd.png
 
@@ -118,10 +118,12 @@ model/coolbeam_frontend.va is a Verilog-A model for OpenVAF with the pins of coo
 10 Layout
 =========
 
-The amplifier, the follower and the feedback network are drawn by Magic Tcl scripts with the kit's device generators, and pass DRC and LVS in every CI run. The bias block is a schematic. range_ctrl goes through the stock OpenROAD flow with no routing violation and positive slack at both corners with a 5% derate (doc/flow.rst). The pictures below are made by scripts/layout_png.py (make pictures).
+The amplifier, the follower, the feedback network and the bias block are drawn by Magic Tcl scripts with the kit's device generators, which share one file of drawing primitives (layout/primitives.tcl), and pass DRC and LVS in every CI run. The replicas in the bias block repeat the finger width, length and orientation of the amplifier's devices, with a dummy finger at each end. range_ctrl goes through the stock OpenROAD flow with no routing violation and positive slack at both corners with a 5% derate (doc/flow.rst). The pictures below are made by scripts/layout_png.py (make pictures).
 
 .. image:: amplifier_layout.png
 
 .. image:: follower_layout.png
 
 .. image:: feedback_layout.png
+
+.. image:: bias_layout.png

@@ -109,7 +109,7 @@ The first circuit was run at the five corners, and the plan was revised for each
    * - R15
      - VBC from a lone diode does not track M1.
      - risks a row
-     - VBC is the output of a half-scale replica of M1 and M2 whose input is its own output, so it follows the dark IN. By the 2% knee rule M1 sits 81 mV to 102 mV inside its knee at every corner, and M2 keeps 245 mV to 477 mV. Saturating M1 costs the cascode row (section 4).
+     - VBC is the output of a replica of M1 and M2 at M1's density whose input is its own output, so it follows the dark IN. By the 2% knee rule M1 sits 81 mV to 102 mV inside its knee at every corner, and M2 keeps 245 mV to 477 mV. Saturating M1 costs the cascode row (section 4).
      - headroom, which prints both margins
    * - R16
      - The sink is in triode at ss_cold (margin -64.8 mV) and ss_hot (-51.8 mV).
@@ -186,3 +186,48 @@ range_ctrl and its place in the chain were worked through with the chain bench a
 ==============
 
 Two margins stay negative on the schematic, and neither is a row of the specification. M1 sits inside its 2% knee at every corner because the stack at ff_hot cannot hold both M1 in saturation and the 150 mV swing. A VBC that gives M1 37 mV of margin at ff_hot leaves a cascode margin of -63 mV (headroom bench with a third-width M1S). The sink's 2% knee is about 3.9 thermal voltages in weak inversion, which is 78 mV at -40 C and 120 mV at 85 C, so a ratiometric anode that meets reverse_bias at ss_cold stays below the knee at ss_hot. Both are recorded in doc/failures.rst.
+
+6 Findings on the landed core
+=============================
+
+The core as it landed with three blocks drawn was simulated again with short decks outside the project, and section 11 of the plan was read against it. Each case below was shown again with the project's own benches, and the last column names the bench or run that covers it now. The figures are from ``signoff run signoff/coolbeam.toml`` in the clean-clone CI run of commit f961931, with all four blocks drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 32 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32, R41
+     - The open low branch puts Cf_l in series with the br-OUT coupling across Rf. The drawn network had 10.3 fF there, of which 9.6 fF lies between the interleaved columns of the transmission gate, and it acts as feedback capacitance beside Cf_h. Deleting it from the extracted netlist gave 99.5 MHz instead of 91.3 MHz at tt but 54.7 deg at ff_hot.
+     - risks the stretch row
+     - Cf_h, the br-OUT coupling and the resistor's own capacitance were set as one feedback capacitance from pm_high at ff_hot with 2 deg to spare (note 15 of doc/failures.rst). The switch straps moved to Metal3 (10.1 fF). Once the output shunt took over the damping (R33), Cf_h was removed, and the br-OUT coupling is the only feedback capacitance left. pm_high is 58.4 deg at ff_hot and the largest high-range peaking 0.55 dB.
+     - loop_high (pm_high) and ac_high (peaking_high) at every corner
+   * - R33
+     - Rf and Cf_h both take their high values at the slow corners, so pm_high ran from 59.7 deg at ff_hot to 74.9 deg at ss_cold and the high range from 75.6 MHz (ss_hot) to 101.6 MHz (ff_cold). Capacitance alone reaches about 85 MHz at ss_hot.
+     - misses the stretch row
+     - A shunt of 3.9 kOhm rppd and 5.4 pF MIM from OUT to VSS in the amplifier damps the loop by Rf over RX, a ratio of two rppd resistors, so the damping follows the loop's speed. M1 and M3 were then scaled by 1.2. The attempts are note 23 of doc/failures.rst. pm_high runs from 58.4 deg to 65.8 deg, and the high range is 94.7 MHz at its worst corner (ss_hot), with 1.76 mW at tt.
+     - ac_high (bw_high_stretch), loop_high (pm_high_corners), power (power_budget)
+   * - R34
+     - The anode follows the cathode at only 0.45 at 10 MHz, because the photocurrent itself flows through the follower's output resistance.
+     - minor
+     - Printed at every corner and watched. It is 0.46 to 0.51 with the output shunt.
+     - ac_high (boot_ratio)
+   * - R36
+     - Each analog configuration listed bias with no layout, so signoff held its row open as met on the schematic.
+     - minor
+     - The bias block is drawn (layout/bias.tcl) with replicas that repeat the amplifier's fingers and dummies at their ends, every analog configuration names all four layouts, and signoff/bias.toml holds pm_reference on the drawn core.
+     - signoff/amplifier.toml, follower.toml, feedback.toml, bias.toml
+   * - R37
+     - The layout scripts defined their drawing helpers in three dialects.
+     - minor
+     - One file of primitives, layout/primitives.tcl, is sourced by every script. The follower and feedback scripts gave the same GDS before and after (KLayout XOR).
+     - make layouts, DRC and LVS in every analog configuration
+   * - R43
+     - With light, the photocurrent leaves the follower through the anode and IN falls with the amplifier's finite gain, so at ss_cold the reverse bias fell from 0.262 V in the dark to 0.249 V at 6 uA and 0.233 V at 30 uA.
+     - risks a row
+     - The anode divider went from 16 of 100 units to 2 of 19, after the attempts of note 22 of doc/failures.rst. At ss_cold the reverse bias is 0.280 V dark, 0.267 V at 6 uA and 0.251 V at 30 uA, with 4.3 mV of sink margin.
+     - headroom (reverse_bias_full_high, reverse_bias_full_low, reverse_bias, sink_saturation)

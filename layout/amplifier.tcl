@@ -25,17 +25,6 @@ set size(CX)  { 30    2        2 }
 # Generator geometry and spacings (um)
 # -----------------------------------------------------------------------------
 
-# offsets of the kit's MOS generator, from the guard-ring centre line
-set edge         0.51
-set pitch_extra  0.38
-set strip_bottom 0.66
-set strip_top    0.52
-set gate_bottom  0.37
-set gate_top     0.81
-set ring_top     1.18
-set pad_half     0.13
-set row_half     0.08
-
 set ring_gap     0.70
 set row_gap      1.50
 set bar          0.30

@@ -78,17 +78,6 @@ set cap(CB)  { 15   15   vbc }
 # Generator geometry and spacings (um)
 # -----------------------------------------------------------------------------
 
-# MOS generator, from the guard-ring centre line
-set edge         0.51
-set pitch_extra  0.38
-set strip_bottom 0.66
-set strip_top    0.52
-set gate_bottom  0.37
-set gate_top     0.81
-set ring_top     1.18
-set pad_half     0.13
-set row_half     0.08
-
 # rppd generator, from the guard-ring centre line
 set res_edge     0.56
 set res_space    0.48

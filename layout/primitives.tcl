@@ -5,6 +5,21 @@
 # corner is snapped to the 5 nm grid.
 
 # -----------------------------------------------------------------------------
+# Geometry of the kit's MOS generator
+# -----------------------------------------------------------------------------
+
+# offsets from the guard-ring centre line, with guard 1 and no vias
+set edge         0.51
+set pitch_extra  0.38
+set strip_bottom 0.66
+set strip_top    0.52
+set gate_bottom  0.37
+set gate_top     0.81
+set ring_top     1.18
+set pad_half     0.13
+set row_half     0.08
+
+# -----------------------------------------------------------------------------
 # Shapes
 # -----------------------------------------------------------------------------
 

@@ -184,8 +184,9 @@ def write_document(started, rows, checks, ranges, parameters, figures):
                 "the noise floors come from noise_high and noise_low at tt. Each THD point is "
                 "a sine of photocurrent on a mean of half its peak-to-peak value, read over %d "
                 "periods after %g us with scripts/thd.py. Transistor runs and the noise benches "
-                "simulate the amplifier, follower and feedback network extracted and the bias "
-                "block as a schematic, which signoff labels schematic."
+                "simulate all four blocks extracted. signoff labels them schematic because the "
+                "testbench drives RANGE and BOOT_DIS through the kit's inverter, which it "
+                "simulates from its SPICE netlist."
                 % (COMMAND, started, PERIODS, SETTLE_S * 1e6))
     text.append("")
 
@@ -234,9 +235,8 @@ def write_document(started, rows, checks, ranges, parameters, figures):
     text.append("%d Model against transistors" % section)
     text.append("=" * len(text[-1]))
     text.append("")
-    text.append("The same set-up was run on transistors (extracted amplifier, follower and "
-                "feedback network, bias as a schematic) at full scale and three times full "
-                "scale. Both are given in the following table.")
+    text.append("The same set-up was run on transistors (all four blocks extracted) at full "
+                "scale and three times full scale. Both are given in the following table.")
     text.append("")
     body = [[row["range"], "%g" % row["pp_ua"], "%g" % (row["freq_hz"] / 1e6),
              cell(row["model_dbc"]), cell(row["transistors_dbc"])] for row in checks]

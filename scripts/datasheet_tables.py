@@ -17,8 +17,8 @@ import os
 import sys
 import tomllib
 
-# what each bench simulates; the three drawn blocks are extracted in every
-# transistor run, and bias stays a schematic
+# what each bench simulates; the four drawn blocks are extracted in every
+# transistor run
 SOURCES = {
     "model": "model and extraction",
     "chain": "extraction and RTL",

@@ -4,16 +4,16 @@
 
 coolbeam-frontend is a photodiode receiver for a microcontroller. It converts the current of an on-chip 650 nm photodiode into a voltage for the on-chip ADC, whose 1 pF input it drives directly. Two transimpedance ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. The design is on IHP SG13G2 with sg13_lv devices, for 1.08 V to 1.32 V and -40 C to 85 C.
 
-A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. This bootstrap is what lets a single gain stage reach the bandwidth. A bias block takes a 10 uA bench current and holds a half-scale replica of the amplifier in unity feedback, whose output REF is the dark level of OUT and the ADC reference. A second replica sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor.
+A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. A shunt of rppd and MIM from OUT to VSS damps the loop. Above a few megahertz its resistor sets the conductance at OUT, so the damping follows the ratio of two rppd resistors and stays near 60 deg of phase margin at every corner, where a peaking capacitor across Rf would overdamp the slow corners. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. This bootstrap is what lets a single gain stage reach the bandwidth. A bias block takes a 10 uA bench current and holds a replica of the amplifier at 5/12 of its current in unity feedback, whose output REF is the dark level of OUT and the ADC reference. A second replica sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor. In the high range the open gate's own coupling from the branch node to OUT, in series with Cf_l, is the only feedback capacitance across the 25 kOhm.
 
 ```
                  VDD
                   |
         +---------+----------------------------------+
         |  amplifier  M1 (PMOS in), M2 (cascode),    |
- IN o---+--> gate     M3 (NMOS load), MCL (clamp)    +---o OUT --> ADC (1 pF)
- (PD_K) |                                            |
-        |   feedback: 25k || Cf_h  ------------------+
+ IN o---+--> gate     M3 (NMOS load), MCL (clamp),   +---o OUT --> ADC (1 pF)
+ (PD_K) |             RX + CX (output shunt)         |
+        |   feedback: 25k  --------------------------+
         |             Rl  || Cf_l --[T-gate, RANGE]--+
         |
         +--||-- G --+ follower M4 (NMOS SF), M5 (sink, filtered bias)
@@ -43,26 +43,29 @@ The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range
 
 ## 2 Results
 
-The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). The amplifier, the follower and the feedback network are drawn in Magic (layout/) and simulated as extracted netlists. The bias block stays a schematic with junction areas and estimated wire loads, and signoff labels the figures "met on the schematic" for that reason, although the three drawn blocks were extracted in every run.
+The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). All four blocks (amplifier, follower, feedback network and bias) are drawn in Magic (layout/) and simulated as extracted netlists in every transistor run, the 30-sample mismatch run of the offset rows included. signoff still labels the figures of signoff/coolbeam.toml "met on the schematic", because the testbed drives RANGE and BOOT_DIS through the kit's sg13g2_inv_1, which it simulates from its SPICE netlist. The inverter is a pin driver of the testbench, not part of the IP.
 
-In the clean-clone CI run of commit e1aa586 on 2026-12-22, `signoff run signoff/coolbeam.toml` ended in SIGNOFF PASS with all 33 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
+In the clean-clone CI run of commit f961931 on 2026-12-23, `signoff run` ended in SIGNOFF PASS on every configuration, and signoff/coolbeam.toml had all 37 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| High-range bandwidth (bw_high) | at least 60 MHz | 75.6 MHz | ss_hot |
-| Low-range bandwidth (bw_low) | at least 150 MHz | 199.2 MHz | ss_hot |
-| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.3 dBc | ss_hot |
-| Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 10.3 nA | ff_hot_low |
-| Phase margin, high and low range | at least 55 deg | 61.5 deg, 65.0 deg | ff_hot |
-| Dark offset, 30 samples | within 15 mV | 5.52 mV | tt |
-| Power | at most 4 mW | 1.63 mW | tt |
-| Model bandwidth error, high and low range | within 10 % | +0.74 %, +0.20 % | tt |
+| High-range bandwidth (bw_high, bw_high_stretch) | at least 60 MHz, stretch 90 MHz | 94.7 MHz | ss_hot |
+| Low-range bandwidth (bw_low) | at least 150 MHz | 189.2 MHz | ss_hot |
+| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.9 dBc | ss_hot |
+| Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 9.9 nA | ff_hot |
+| Phase margin, high and low range | at least 55 deg | 58.4 deg, 70.8 deg | ff_hot |
+| High-range peaking (project's own) | at most 1 dB | 0.55 dB | ff_hot |
+| Dark offset, 30 samples | within 15 mV | 4.77 mV | tt |
+| Power (and the project's budget) | at most 4 mW (2.5 mW) | 1.76 mW | tt |
+| Reverse bias in the dark, at 6 uA and at 30 uA | at least 0.25 V | 0.280 V, 0.267 V, 0.251 V | ss_cold |
+| Replica phase margin (pm_reference) | at least 55 deg | 88.3 deg | ff_hot |
+| Model bandwidth error, high and low range | within 10 % | +1.26 %, +2.27 % | tt |
 | range_ctrl bench failures and reset unknowns | 0 | 0, 0 | RTL |
 | range_ctrl slack at slow and fast corners, 5 % derate | at least 0 ns | 0.617 ns, 0.229 ns | routed |
 | Detailed-route violations | 0 | 0 | routed |
-| ready after OUT settles (project's own) | at least 0 ns | 189 ns | ss_hot |
+| ready after OUT settles (project's own) | at least 0 ns | 170 ns | ss_hot |
 
-The analog configurations amplifier, follower and feedback each simulate one drawn block with the others as schematics. Their bandwidth rows are met by the figures but stay open in signoff/pending, because signoff holds them open while the other cells have no layout. signoff/pending lists every open row with its figure and reason, and CI prints it.
+The high-range phase margin runs from 58.4 deg (ff_hot) to 65.8 deg (ss_cold), and the anode follows the cathode at 0.46 to 0.51 at 10 MHz. The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted, and each ended in SIGNOFF PASS in the same run. signoff/pending lists every open row with its figure and reason, and CI prints it. It is empty.
 
 ## 3 Use
 
@@ -76,7 +79,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, lay
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit c2a96ac on 8 cores with an empty HOME took 409 s of wall time on 2026-12-22 (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit f961931 on 8 cores with an empty HOME took 710 s of wall time on 2026-12-23 (the target is 30 minutes).
 
 The other targets are given in the following table. None of them runs in CI.
 
@@ -86,7 +89,7 @@ The other targets are given in the following table. None of them runs in CI.
 | make logic | range_ctrl bench and reset test in Icarus |
 | make flow | range_ctrl through the stock OpenROAD flow, timed at both corners (doc/flow.rst) |
 | make crossings | the crossings of the operating ranges (doc/corners.rst) |
-| make pictures | layout pictures and the transimpedance plot in doc/ |
+| make pictures | layout pictures and the transimpedance plot at tt, ss_hot and ff_hot in doc/ |
 | make datasheet | the datasheet's tables from the last `signoff run signoff/coolbeam.toml` |
 
 ## 4 Folders
@@ -96,7 +99,7 @@ The repository is laid out as in the following table.
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf schematics: amplifier, follower, feedback, bias |
-| layout | Magic Tcl scripts of the drawn blocks and the resistor marker script |
+| layout | Magic Tcl scripts of the four drawn blocks, their shared drawing primitives and the resistor marker script |
 | spice | hand-written top level |
 | rtl | range_ctrl and its d_cosim view |
 | flow | OpenROAD configuration, constraints and the flow script of range_ctrl |

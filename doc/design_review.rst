@@ -216,6 +216,11 @@ The core as it landed with three blocks drawn was simulated again with short dec
      - minor
      - Printed at every corner and watched. It is 0.46 to 0.51 with the output shunt.
      - ac_high (boot_ratio)
+   * - R35
+     - A ripple on VDD reaches OUT - REF at -24 dB at 1 MHz and +7.4 dB near the high range's bandwidth, because OUT and REF follow the supply through loops of different speed. A ripple at the ADC clock's 100 MHz then reaches every sample as a fixed error.
+     - risks integration
+     - Open. The supply-rejection bench and its rows (at most -20 dB up to 1 MHz and 0 dB up to 1 GHz) come with the next step of the plan, before the range detector, which compares OUT with a level taken from REF.
+     - none yet
    * - R36
      - Each analog configuration listed bias with no layout, so signoff held its row open as met on the schematic.
      - minor

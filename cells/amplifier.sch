@@ -39,7 +39,7 @@ C {lab_pin.sym} 220 230 0 0 {name=lRX_m sig_type=std_logic lab=nx}
 C {sg13g2_pr/cap_cmim.sym} 220 400 0 0 {name=CX model=cap_cmim w=30u l=30u m=4 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lCX_c0 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 220 430 0 0 {name=lCX_c1 sig_type=std_logic lab=vss}
-T {output shunt, RX loads OUT above a few MHz and damps the loop in step with gm1} 250 440 0 0 0.2 0.2 {}
+T {output shunt, RX loads OUT above a few MHz; its damping follows Rf over RX, both rppd} 250 440 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=in}

@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=lMB0_d sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=lMB0_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=lMB0_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=lMB0_b sig_type=std_logic lab=vss}
-T {bench-current diode, 1/50 of M3} 30 40 0 0 0.2 0.2 {}
+T {bench-current diode, 1/60 of M3} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 1 {name=lMN1_d sig_type=std_logic lab=vbp}

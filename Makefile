@@ -17,7 +17,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts cosim pictures datasheet results crossings flow test signoff check clean
+.PHONY: all setup netlists layouts cosim pictures schematic-pictures datasheet results crossings flow test signoff check clean
 
 all: netlists layouts cosim model
 
@@ -69,6 +69,17 @@ pictures: netlists $(GDS)
 	  signoff sim signoff/coolbeam.toml $$bench | sed -n 1p || exit 1; done
 	$(PYTHON) scripts/plot_ac.py build/signoff doc/transimpedance.png --corner $(PLOT_CORNERS) \
 	  --title "four blocks extracted"
+
+# pictures of the leaf schematics; xschem writes SVG without a display and
+# ImageMagick turns it into PNG on white
+schematic-pictures: $(CELLS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: cells/%.sch
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --svg --plotfile $(CURDIR)/build/pictures/$*.svg $<
+	convert -density 110 -font DejaVu-Sans build/pictures/$*.svg -background white -flatten \
+	  -colors 64 PNG8:$@
 
 # -----------------------------------------------------------------------------
 # Logic in the chain

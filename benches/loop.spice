@@ -7,19 +7,22 @@
 * -----------------------------------------------------------------------------
 * Front end with its two loops open
 * -----------------------------------------------------------------------------
-* Same wiring as coolbeam_frontend, but the amplifier gate (ina) and the
-* replica gate (refg) are ports, so a bench can break either loop.
+* Same wiring as coolbeam_frontend, but the amplifier gate (ina), the
+* replica's input node (refd) and the replica gate (refg) are ports, so a
+* bench can break either loop.
 
-.subckt frontend_open VDD VSS IBIAS PD_K PD_A OUT REF RANGE BOOT_DIS INA REFG
-xbias      VDD VSS IBIAS vbn vbnf vbc vgb REF REFG vcl             bias
+.subckt frontend_open VDD VSS IBIAS PD_K PD_A OUT REF RANGE BOOT_DIS INA REFD REFG
+xbias      VDD VSS IBIAS vbn vbnf vbc vgb vbnr REFD vcl            bias
 xamplifier VDD VSS INA OUT vbn vbc vcl                             amplifier
 xfeedback  VDD VSS PD_K OUT RANGE                                  feedback
 xfollower  VDD VSS PD_K PD_A vgb vbnf BOOT_DIS                     follower
+xreplica   VDD VSS REFG REF vbnr vbc vcl                           amplifier
+xfeedback_replica VDD VSS REFD REF RANGE                           feedback
 .ends frontend_open
 
-.subckt testbed_open vdd light out ref pdk pda ina refg range_n boot_dis_n
+.subckt testbed_open vdd light out ref pdk pda ina refd refg range_n boot_dis_n
 xpins  vdd ibias range boot_dis range_n boot_dis_n pins
-xdut   vdd 0 ibias pdk pda out ref range boot_dis ina refg frontend_open
+xdut   vdd 0 ibias pdk pda out ref range boot_dis ina refd refg frontend_open
 xpd    pdk pda light photodiode diffusion=0
 cout   out 0 1p
 cref   ref 0 1p

@@ -4,6 +4,6 @@
 .include $ROOT/benches/testbed.spice
 
 .param range_n={vdd}
-xtb vdd light out ref ret pda fwd ref rn bn testbed_open
+xtb vdd light out ref ret pda fwd rd rd rn bn testbed_open
 .include $ROOT/benches/loop.spice
 .end

@@ -23,5 +23,11 @@ let out_rms_uv = onoise_total*1e6
 let in_rms_na  = onoise_total/ac1.tz_ohm*1e9
 let tz_kohm    = ac1.tz_ohm/1k
 print in_rms_na out_rms_uv tz_kohm
+
+* OUT - REF as the ADC converts it, with the replica loop's own noise
+noise v(out,ref) vlight dec 50 1k 60meg
+setplot noise4
+let in_diff_rms_na = onoise_total/ac1.tz_ohm*1e9
+print in_diff_rms_na
 .endc
 .end

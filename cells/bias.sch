@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias  bench-current mirrors, replica amplifiers and anode level} -160 -260 0 0 0.5 0.5 {}
+T {bias  bench-current mirrors, cascode replica, anode level and replica photodiode} -160 -260 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -30 0 1 {name=lMB0_d sig_type=std_logic lab=ibias}
@@ -54,48 +54,35 @@ C {lab_pin.sym} 200 0 0 0 {name=lM4R_g sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 240 30 0 1 {name=lM4R_s sig_type=std_logic lab=va}
 C {lab_pin.sym} 240 0 0 1 {name=lM4R_b sig_type=std_logic lab=vss}
 T {replica follower, one finger of M4 at its density} 250 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 800 0 0 {name=M1R l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X ad=6.05p as=6.05p pd=35.2u ps=35.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 240 830 0 1 {name=lM1R_d sig_type=std_logic lab=r1}
-C {lab_pin.sym} 200 800 0 0 {name=lM1R_g sig_type=std_logic lab=refin}
-C {lab_pin.sym} 240 770 0 1 {name=lM1R_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 800 0 1 {name=lM1R_b sig_type=std_logic lab=vdd}
-T {replica of M1, 5 of its 12 fingers; gate closed to REF at the top so a bench can break the loop} 250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1000 0 0 {name=M2R l=0.13u w=330u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X ad=62.7p as=66p pd=341.4u ps=364u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 240 1030 0 1 {name=lM2R_d sig_type=std_logic lab=ref}
-C {lab_pin.sym} 200 1000 0 0 {name=lM2R_g sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 240 970 0 1 {name=lM2R_s sig_type=std_logic lab=r1}
-C {lab_pin.sym} 240 1000 0 1 {name=lM2R_b sig_type=std_logic lab=vdd}
-T {replica of M2, half its fingers; gate on the second replica output} 250 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3R l=1u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.5p as=5.5p pd=32.2u ps=32.2u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 460 -30 0 1 {name=lM3R_d sig_type=std_logic lab=ref}
-C {lab_pin.sym} 420 0 0 0 {name=lM3R_g sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 460 30 0 1 {name=lM3R_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 0 0 1 {name=lM3R_b sig_type=std_logic lab=vss}
-T {replica of M3, 5 of its 12 fingers} 470 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 800 0 0 {name=CR model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=lCR_c0 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 220 830 0 0 {name=lCR_c1 sig_type=std_logic lab=vss}
+T {replica photodiode, 0.2 pF, the bootstrapped junction as the replica loop sees it; sets REF's supply response to OUT's} 250 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 600 0 0 {name=RS w=1u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 570 0 0 {name=lRS_p sig_type=std_logic lab=refd}
+C {lab_pin.sym} 220 630 0 0 {name=lRS_m sig_type=std_logic lab=rc}
+T {about 3.1 kOhm in series with CR, as the follower drives the anode; its lead lifts the replica margin} 250 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 200 0 0 {name=M1S l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X ad=6.05p as=6.05p pd=35.2u ps=35.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 230 0 1 {name=lM1S_d sig_type=std_logic lab=s1}
 C {lab_pin.sym} 420 200 0 0 {name=lM1S_g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 460 170 0 1 {name=lM1S_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 200 0 1 {name=lM1S_b sig_type=std_logic lab=vdd}
-T {second replica, diode through M2S; its output is VBC} 470 240 0 0 0.2 0.2 {}
+T {cascode replica of M1, 5 of its 12 fingers, diode through M2S; its output is VBC} 470 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 400 0 0 {name=M2S l=0.13u w=330u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X ad=62.7p as=66p pd=341.4u ps=364u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 430 0 1 {name=lM2S_d sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 420 400 0 0 {name=lM2S_g sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 460 370 0 1 {name=lM2S_s sig_type=std_logic lab=s1}
 C {lab_pin.sym} 460 400 0 1 {name=lM2S_b sig_type=std_logic lab=vdd}
-T {second replica cascode} 470 440 0 0 0.2 0.2 {}
+T {cascode replica of M2, half its fingers} 470 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=M3S l=1u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X ad=5.5p as=5.5p pd=32.2u ps=32.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 460 570 0 1 {name=lM3S_d sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 420 600 0 0 {name=lM3S_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 630 0 1 {name=lM3S_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 600 0 1 {name=lM3S_b sig_type=std_logic lab=vss}
-T {second replica load} 470 640 0 0 0.2 0.2 {}
+T {cascode replica of M3, 5 of its 12 fingers} 470 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 800 0 0 {name=RT w=1u l=93.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 770 0 0 {name=lRT_p sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 440 830 0 0 {name=lRT_m sig_type=std_logic lab=va}
@@ -156,6 +143,14 @@ C {lab_pin.sym} 670 1200 0 0 {name=lM5R_g sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 710 1230 0 1 {name=lM5R_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 710 1200 0 1 {name=lM5R_b sig_type=std_logic lab=vss}
 T {replica sink, 3/20 of M5, takes back the 15 uA} 720 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 1000 0 0 {name=RNR w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 970 0 0 {name=lRNR_p sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 1030 0 0 {name=lRNR_m sig_type=std_logic lab=vbnr}
+T {replica VBN filter, as RN; a shared VBN quietened by both gates cost 3 deg of main loop margin} 250 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 440 0 0 0 {name=CNR model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=lCNR_c0 sig_type=std_logic lab=vbnr}
+C {lab_pin.sym} 440 30 0 0 {name=lCNR_c1 sig_type=std_logic lab=vss}
+T {replica VBN filter, as CN} 470 40 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=ibias}
@@ -163,6 +158,6 @@ C {opin.sym} -200 120 0 0 {name=p3 lab=vbn}
 C {opin.sym} -200 160 0 0 {name=p4 lab=vbnf}
 C {opin.sym} -200 200 0 0 {name=p5 lab=vbc}
 C {opin.sym} -200 240 0 0 {name=p6 lab=vgb}
-C {opin.sym} -200 280 0 0 {name=p7 lab=ref}
-C {ipin.sym} -200 320 0 0 {name=p8 lab=refin}
+C {opin.sym} -200 280 0 0 {name=p7 lab=vbnr}
+C {iopin.sym} -200 320 0 0 {name=p8 lab=refd}
 C {opin.sym} -200 360 0 0 {name=p9 lab=vcl}

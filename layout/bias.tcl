@@ -8,8 +8,8 @@ source layout/primitives.tcl
 # Transistors, as in cells/bias.sch (finger width and length in um)
 # -----------------------------------------------------------------------------
 
-# The replicas repeat the amplifier's fingers (M1 5.5/0.13, M2 11/0.13, M3
-# 5/1) with one dummy finger at each end.
+# The cascode replica repeats the amplifier's fingers (M1 5.5/0.13, M2
+# 11/0.13, M3 5/1) with one dummy finger at each end.
 
 #              type  finger_w  fingers  length  dummies
 set mos(MP0) { pmos   2         1       1.0     0 }
@@ -18,9 +18,6 @@ set mos(MP2) { pmos   3         1       1.0     0 }
 set mos(MPC) { pmos   4         1       1.0     0 }
 set mos(M1S) { pmos   5.5       5       0.13    1 }
 set mos(M2S) { pmos  11        30       0.13    1 }
-set mos(M1R) { pmos   5.5       5       0.13    1 }
-set mos(M2R) { pmos  11        30       0.13    1 }
-set mos(M3R) { nmos   5         5       1.0     1 }
 set mos(M3S) { nmos   5         5       1.0     1 }
 set mos(MB0) { nmos   1         1       1.0     0 }
 set mos(MN1) { nmos   1         1       1.0     0 }
@@ -37,9 +34,6 @@ set pins(MP2) { vgb   vbp    vdd }
 set pins(MPC) { vcd   vbp    vdd }
 set pins(M1S) { s1    vbc    vdd }
 set pins(M2S) { vbc   vbc    s1  }
-set pins(M1R) { r1    refin  vdd }
-set pins(M2R) { ref   vbc    r1  }
-set pins(M3R) { ref   ibias  vss }
 set pins(M3S) { vbc   ibias  vss }
 set pins(MB0) { ibias ibias  vss }
 set pins(MN1) { vbp   ibias  vss }
@@ -49,8 +43,8 @@ set pins(M5R) { va    vbnf   vss }
 set pins(M4R) { vgb   vgb    va  }
 set pins(MCR) { vcd   vcd    vbc }
 
-set pmos_row {MP0 MP1 MP2 MPC M1S M2S M1R M2R}
-set nmos_row {M3R M3S MB0 MN1 MNL MBF M5R M4R MCR}
+set pmos_row {MP0 MP1 MP2 MPC M1S M2S}
+set nmos_row {M3S MB0 MN1 MNL MBF M5R M4R MCR}
 
 # -----------------------------------------------------------------------------
 # Resistors and capacitors
@@ -66,13 +60,17 @@ set unit_l         5.5
 
 #              w     l     segments  first  last
 set res(RN)  { 0.5   40    4         ibias  vbn }
+set res(RNR) { 0.5   40    4         ibias  vbnr }
+set res(RS)  { 1.0   12    2         refd   rc }
 set res(RCL) { 1.0   38.5  4         vcd    vcl }
 
 #              w    l    top plate
 set cap(CG)  { 40   40   vgb }
 set cap(CN)  { 15   15   vbn }
+set cap(CNR) { 15   15   vbnr }
 set cap(CCL) { 10   10   vcl }
 set cap(CB)  { 15   15   vbc }
+set cap(CR)  { 11.5 11.5 rc }
 
 # -----------------------------------------------------------------------------
 # Generator geometry and spacings (um)
@@ -352,7 +350,7 @@ foreach name $nmos_row {
     set x [expr {[ring_right $name] + $device_gap}]
 }
 
-foreach name {RN RCL} {
+foreach name {RN RNR RCL RS} {
     lassign $res($name) w l segments
     set unit [on_grid [expr {double($l) / $segments}]]
     place_res $name $x 0 $w $unit [expr {$segments + 2}]
@@ -373,7 +371,7 @@ set row_height 0
 foreach name [concat $pmos_row $nmos_row] {
     set row_height [expr {max($row_height, [ring_height $name])}]
 }
-foreach name {RN RCL} {
+foreach name {RN RNR RCL RS} {
     lassign $resistor($name) rx ry w l
     set row_height [expr {max($row_height, $l + $res_ring)}]
 }
@@ -391,7 +389,7 @@ foreach name [concat $pmos_row $nmos_row] {
 # side. A Metal1 rail would run alongside the lower gate rows closer than
 # the wide-line spacing allows.
 set rail_y [expr {-$rail / 2.0 + 0.1}]
-foreach name [concat $pmos_row $nmos_row RN RCL D0] {
+foreach name [concat $pmos_row $nmos_row RN RNR RCL RS D0] {
     if {[info exists at($name)]} {
         set ring_left $at($name)
     } else {
@@ -412,7 +410,7 @@ foreach {x net} [list $vdd_tap vdd $vss_tap vss $block_right vss] {
 # Resistor wiring
 # -----------------------------------------------------------------------------
 
-foreach name {RN RCL} {
+foreach name {RN RNR RCL RS} {
     lassign $res($name) w l segments first last
     short_segment $name 0
     short_segment $name [expr {$segments + 1}]
@@ -459,7 +457,7 @@ bar m1 $wire $x [expr {min($y, [ring_y $cell $end])}] [expr {max($y, [ring_y $ce
 # Channel
 # -----------------------------------------------------------------------------
 
-set tracks {vdd r1 s1 refin ref vbp ibias vbnf va vcd vbn vcl vgb vbc vss}
+set tracks {vdd s1 refd rc vbp ibias vbnf va vcd vbn vbnr vcl vgb vbc vss}
 set channel_bottom [expr {$row_height + $channel_gap}]
 set k 0
 foreach net $tracks {
@@ -479,7 +477,7 @@ set channel_top [expr {$channel_bottom + ($k - 1) * $track_pitch}]
 # via meets a bottom plate. Each bottom plate drops to the vss track in its
 # margin outside the MIM.
 set x 1.0
-foreach name {CG CN CCL CB} {
+foreach name {CG CN CNR CCL CB CR} {
     lassign $cap($name) w l net
     set size [expr {$w + 1.2}]
     set y [expr {max(0, $track(vss) + 2.0 - $size)}]
@@ -526,7 +524,7 @@ foreach net $tracks {
 # -----------------------------------------------------------------------------
 
 set number 0
-foreach net {vdd vss ibias vbn vbnf vbc vgb ref refin vcl} {
+foreach net {vdd vss ibias vbn vbnf vbc vgb vbnr refd vcl} {
     incr number
     set y $track($net)
     terminal $net m4 [expr {$track_left($net) - 0.15}] [expr {$y - 0.15}] \

@@ -13,7 +13,9 @@ vrange rn    0    {range_n}
 vboot  bn    0    {vdd}
 vgate  gate  0    dc {vin_dark} ac 1
 xpins  vdd ibias range boot_dis rn bn pins
-xbias  vdd 0 ibias vbn vbnf vbc vgb ref ref vcl bias
+xbias  vdd 0 ibias vbn vbnf vbc vgb vbnr refd vcl bias
+xrep   vdd 0 refd ref vbnr vbc vcl amplifier
+xrepfb vdd 0 refd ref range feedback
 xamp   vdd 0 gate out vbn vbc vcl amplifier
 xfb    vdd 0 gate out range feedback
 cout   out 0 1p

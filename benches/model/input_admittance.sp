@@ -20,7 +20,9 @@ vaout  aout  0    dc {vout_dark} ac 0
 vfout  fout  0    dc {vout_dark} ac 0
 iinj   0     pda  dc 0 ac 0
 xpins  vdd ibias range boot_dis rn bn pins
-xbias  vdd 0 ibias vbn vbnf vbc vgb ref ref vcl bias
+xbias  vdd 0 ibias vbn vbnf vbc vgb vbnr refd vcl bias
+xrep   vdd 0 refd ref vbnr vbc vcl amplifier
+xrepfb vdd 0 refd ref range feedback
 xamp   vdd 0 in aout vbn vbc vcl amplifier
 xfb    vdd 0 in fout range feedback
 xfol   vdd 0 in pda vgb vbnf boot_dis follower

@@ -97,3 +97,34 @@ def dark_record(path, offset_v, stop=5e-6, ramp_v_per_s=0.0, ref_v=0.9, seed=2):
     out = (ref + offset_v + 3e-3 * np.exp(-time / 100e-9)
            + 0.2e-3 * np.sin(2 * np.pi * 20e6 * time) + ramp_v_per_s * time)
     return write_record(path, "time", time, [("v(out)", out), ("v(ref)", ref)])
+
+
+# ---------------------------------------------------------------------------
+# Link records (one level per bit of a pattern)
+# ---------------------------------------------------------------------------
+
+def bit_corners(levels, rate, edge, delay=0.0):
+    """Corner times and values of ``levels`` per bit with linear edges."""
+    k = np.arange(1, len(levels)) / rate + delay
+    times = np.ravel(np.column_stack((k, k + edge)))
+    values = np.ravel(np.column_stack((levels[:-1], levels[1:])))
+    return times, values
+
+
+def link_time(stop, corners, mean_step, seed=1):
+    """Uneven time points from 0 to ``stop`` that include every corner inside.
+
+    The points are rounded as wrdata prints them, so a signal computed on
+    them is the signal the record holds.
+    """
+    time = uneven_time(stop, mean_step, seed)
+    inside = corners[(corners > 0) & (corners < stop)]
+    # drop points that would print as a corner or as its neighbour
+    after = np.clip(np.searchsorted(inside, time), 1, len(inside) - 1)
+    distance = np.minimum(np.abs(time - inside[after - 1]), np.abs(time - inside[after]))
+    merged = np.union1d(time[distance > 1e-3 * mean_step], inside)
+    return np.unique([float("%.8e" % value) for value in merged])
+
+
+def link_record(path, time, signal, name="v(out)-v(ref)"):
+    return write_record(path, "time", time, [(name, signal)])

@@ -17,7 +17,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts cosim pictures schematic-pictures datasheet results crossings flow test signoff check clean
+.PHONY: all setup netlists layouts cosim pictures schematic-pictures curves link datasheet results crossings flow test signoff check clean
 
 all: netlists layouts cosim model
 
@@ -69,6 +69,32 @@ pictures: netlists $(GDS)
 	  signoff sim signoff/coolbeam.toml $$bench | sed -n 1p || exit 1; done
 	$(PYTHON) scripts/plot_ac.py build/signoff doc/transimpedance.png --corner $(PLOT_CORNERS) \
 	  --title "four blocks extracted"
+
+# datasheet curves, each from a named run of the extracted core; every
+# bench has an --out folder of its own under build/curves
+CURVES := build/curves
+
+curves: netlists $(GDS)
+	signoff sim signoff/coolbeam.toml psrr --corner tt,ss_hot,ff_hot --out $(CURVES)/psrr | sed -n 1p
+	signoff sim signoff/coolbeam.toml bw_photodiode --corner tt,ss_hot --out $(CURVES)/bw_photodiode | sed -n 1p
+	signoff sim signoff/coolbeam.toml noise_high --corner tt --out $(CURVES)/noise_high | sed -n 1p
+	signoff sim signoff/coolbeam.toml noise_low --corner tt --out $(CURVES)/noise_low | sed -n 1p
+	signoff sim signoff/coolbeam.toml link_100m --corner tt --out $(CURVES)/link_100m | sed -n 1p
+	$(PYTHON) scripts/plot_curves.py psrr $(CURVES) doc/psrr.png --corner tt ss_hot ff_hot \
+	  --title "supply ripple into OUT - REF, dark, extraction"
+	$(PYTHON) scripts/plot_curves.py photodiode $(CURVES) doc/bandwidth_photodiode.png \
+	  --corner tt ss_hot --title "high range, bootstrap on, extraction"
+	$(PYTHON) scripts/plot_curves.py noise $(CURVES) doc/noise_density.png --corner tt \
+	  --title "input-referred noise, tt, extraction"
+	$(PYTHON) scripts/plot_curves.py eye $(CURVES) doc/eye_100m.png --corner tt \
+	  --title "PRBS7 at 100 Mb/s, 0.5 uA to 5.5 uA, tt, extraction"
+
+# the optical-link benches at every corner, outside CI; the openings are
+# recorded in doc/link_runs.txt
+link: netlists $(GDS)
+	signoff sim signoff/coolbeam.toml link_50m link_100m -j 4 --out build/link > build/link.txt || true
+	grep -h "^link_" build/link.txt > doc/link_runs.txt
+	@test -s doc/link_runs.txt
 
 # pictures of the leaf schematics; xschem writes SVG without a display and
 # ImageMagick turns it into PNG on white

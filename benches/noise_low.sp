@@ -11,6 +11,8 @@ xtb    vdd light out ref pdk pda rn bn testbed diffusion=0
 
 .control
 option num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * midband transimpedance at 100 kHz
 ac lin 1 100k 100k
@@ -18,6 +20,8 @@ let tz_ohm = abs(v(out))/1u
 
 * output noise from 1 kHz to 60 MHz
 noise v(out) vlight dec 50 1k 60meg
+setplot noise1
+wrdata density.txt inoise_spectrum
 setplot noise2
 let out_rms_uv = onoise_total*1e6
 let in_rms_na  = onoise_total/ac1.tz_ohm*1e9

@@ -204,3 +204,40 @@ With Cf_h set from pm_high at ff_hot (note 15) the high range reached only 83.1 
      - chosen
 
 Cf_h gave 19.9 deg of margin at ff_hot but 24.1 deg at ss_hot, so every femtofarad that held ff_hot at 55 deg overdamped the slow corners. The chosen damping is a shunt from OUT to VSS in the amplifier, an rppd of 15 um by 1 um (about 3.9 kOhm) in series with 5.4 pF of MIM that blocks DC. Above a few megahertz RX sets the conductance at OUT, and the damping it adds scales with Rf over RX, two rppd resistors, so it follows the loop's speed and not Rf Cf_h. It adds 8.9 deg at ff_hot and 8.1 deg at ss_hot, and the spread of pm_high over the corners fell from 15.2 deg to 7.4 deg. Cf_h is then removed, the br-OUT coupling of the open switch (10.1 fF) is the only feedback capacitance, and Cf_l grew from 8 um to 9.5 um square to keep the low range's two-pole shape, which the model fit needs within 5%. With the damping even, M1 and M3 were scaled by 1.2 (0.66 mA), while M2 stays at 660 um for the cascode margin. The figures of the whole drawn core are in the README.
+
+24 Supply ripple into OUT - REF
+===============================
+
+With REF taken from a diode-connected replica of the gain stage, a ripple on VDD reached OUT - REF at -23.8 dB at 1 MHz and +9.0 dB at 90 MHz at tt (psrr bench, four blocks extracted). IN sits one Vsg under VDD, so within the loop's bandwidth the ripple drives the photodiode capacitance through Rf and OUT rises above VDD's ripple. The replica has no input capacitance and a loop of its own speed, so REF follows VDD flat. The attempts below were run with psrr and loop_ref (``signoff sim``, one corner at a time, four blocks extracted). Every attempt keeps the amplifier and feedback cells unchanged and takes REF from a second instance of each, closed through a replica photodiode in the bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 20 15 20
+
+   * - No.
+     - Attempt
+     - Largest transfer, high range, tt and ff_hot (dB)
+     - pm_reference at tt and ff_hot (deg)
+     - Result
+   * - 1
+     - Replica photodiode of 14 um square MIM (0.29 pF), VBN shared
+     - +1.4 at tt
+     - not run
+     - REF now follows OUT, the zero of the replica too high
+   * - 2
+     - MIM from 8 um to 20 um square, VBN shared
+     - -3.7 at tt with 11.5 um, +10.5 with 20 um
+     - 56.1 at tt
+     - pm_high fell from 61.2 deg to 58.0 deg at tt and from 58.4 deg to 55.6 deg at ff_hot
+   * - 3
+     - 11.5 um square MIM, the replica on a VBN filter of its own (RNR, CNR)
+     - -5.3, -4.0
+     - 59.8, 56.5
+     - pm_high back to 61.5 deg and 58.7 deg, replica margin thin
+   * - 4
+     - 11.5 um square MIM behind 1 um wide rppd of 2 um to 24 um
+     - -14.0 and -9.2 with 8 um, -12.5 and -9.1 with 12 um, -3.7 and -3.9 with 24 um
+     - 66.2 and 62.0 with 8 um, 69.0 and 64.4 with 12 um
+     - 12 um chosen
+
+A shared VBN lost 3 deg of the main loop's margin because the replica's M3 doubles the gate capacitance on it, which stills the Miller feedback of M3's gate-drain capacitance that the main loop's damping relied on. With a filter of its own the replica leaves the main loop as it was. The series resistor stands for the follower's output resistance in the path of the real junction, so the replica's input admittance turns resistive near the crossover as the photodiode's does. Its lead raised the replica's margin by 8 deg and brought the two supply responses together. The chosen network (RS, about 3.1 kOhm, and CR, 0.2 pF) costs 0.5 mW at tt for the replica's current and raises the noise of OUT - REF in the high range from 9.3 nA to 11.4 nA at tt, against 8.7 nA at OUT alone (noise_high).

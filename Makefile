@@ -17,7 +17,7 @@ GDS       = $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layouts cosim pictures schematic-pictures curves link datasheet results crossings flow test signoff check clean
+.PHONY: all setup netlists layouts cosim pictures schematic-pictures curves link patterns datasheet results crossings flow test signoff check clean
 
 all: netlists layouts cosim model
 
@@ -89,10 +89,20 @@ curves: netlists $(GDS)
 	$(PYTHON) scripts/plot_curves.py eye $(CURVES) doc/eye_100m.png --corner tt \
 	  --title "PRBS7 at 100 Mb/s, 0.5 uA to 5.5 uA, tt, extraction"
 
+# PRBS7 light patterns of the link benches, committed with their generator
+patterns:
+	$(PYTHON) scripts/prbs.py --rate 50e6 --periods 2 --low 0.5e-6 --high 5.5e-6 --edge 1e-9 \
+	  --seed 90 --out benches/link/prbs7_50m.pwl
+	$(PYTHON) scripts/prbs.py --rate 100e6 --periods 2 --low 0.5e-6 --high 5.5e-6 --edge 1e-9 \
+	  --seed 90 --out benches/link/prbs7_100m.pwl
+
 # the optical-link benches at every corner, outside CI; the openings are
 # recorded in doc/link_runs.txt
+LINK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_low
+
 link: netlists $(GDS)
-	signoff sim signoff/coolbeam.toml link_50m link_100m -j 4 --out build/link > build/link.txt || true
+	signoff sim signoff/coolbeam.toml link_50m link_100m --corner $(LINK_CORNERS) -j 4 \
+	  --out build/link > build/link.txt || true
 	grep -h "^link_" build/link.txt > doc/link_runs.txt
 	@test -s doc/link_runs.txt
 

@@ -27,7 +27,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from records import MeasurementError  # noqa: E402
+from records import MeasurementError, read_text  # noqa: E402
 
 LENGTH = 127
 DEFAULT_SEED = 0x5A
@@ -196,15 +196,7 @@ def _pwl_lines(path, numbered):
 
 def read_pattern(path):
     """Read a pattern file written by pattern_text(); refuse anything else."""
-    try:
-        with open(path, "r", encoding="ascii") as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise MeasurementError("%s: no such pattern file" % path) from None
-    except UnicodeDecodeError:
-        raise MeasurementError("%s: not a text file (non-ASCII bytes)" % path) from None
-    except OSError as exc:
-        raise MeasurementError("%s: cannot read pattern: %s" % (path, exc.strerror)) from None
+    text = read_text(path, "pattern file").replace("\r\n", "\n")
 
     # comment fields
     units = dict(FIELDS)

@@ -91,17 +91,22 @@ def _group_columns(path, names):
     return groups
 
 
-def read_record(path, scale_name):
-    """Read a wrdata record whose scale must be called ``scale_name``."""
+def read_text(path, what="record"):
+    """Whole text of an ASCII file, or a MeasurementError that names ``what``."""
     try:
         with open(path, "r", encoding="ascii", newline="") as handle:
-            text = handle.read()
+            return handle.read()
     except FileNotFoundError:
-        raise MeasurementError("%s: no such record" % path) from None
+        raise MeasurementError("%s: no such %s" % (path, what)) from None
     except UnicodeDecodeError:
-        raise MeasurementError("%s: not a text record (non-ASCII bytes)" % path) from None
+        raise MeasurementError("%s: not a text %s (non-ASCII bytes)" % (path, what)) from None
     except OSError as exc:
-        raise MeasurementError("%s: cannot read record: %s" % (path, exc.strerror)) from None
+        raise MeasurementError("%s: cannot read %s: %s" % (path, what, exc.strerror)) from None
+
+
+def read_record(path, scale_name):
+    """Read a wrdata record whose scale must be called ``scale_name``."""
+    text = read_text(path)
 
     if not text.strip():
         raise MeasurementError("%s: empty record" % path)

@@ -2,15 +2,20 @@
 # test_command_lines.py  Every script fails cleanly on bad files
 # =============================================================================
 
+import os
+
 import pytest
 
 import bandwidth
+import eye
 import offset
 import synth
 import thd
 
 F = 4e6
-MAINS = {"bandwidth.py": bandwidth.main, "thd.py": thd.main, "offset.py": offset.main}
+MAINS = {"bandwidth.py": bandwidth.main, "thd.py": thd.main, "offset.py": offset.main,
+         "eye.py": eye.main}
+PATTERN = os.path.join(os.path.dirname(__file__), "..", "benches", "link", "prbs7_100m.pwl")
 GARBLED = " time v(out)\n 0.0e+00 1.0e+00 \n@@ garbage @@\n"
 
 
@@ -26,6 +31,7 @@ def commands(bad, dark):
         ("thd.py", [bad, "--frequency", "4e6"]),
         ("offset.py", [bad, dark]),
         ("offset.py", [dark, bad]),
+        ("eye.py", [PATTERN, bad, "link"]),
     ]
 
 

@@ -4,7 +4,7 @@
 
 coolbeam-frontend is a photodiode receiver for a microcontroller. It converts the current of an on-chip 650 nm photodiode into a voltage for the on-chip ADC, whose 1 pF input it drives directly. Two transimpedance ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. The design is on IHP SG13G2 with sg13_lv devices, for 1.08 V to 1.32 V and -40 C to 85 C.
 
-A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. A shunt of rppd and MIM from OUT to VSS damps the loop. Above a few megahertz its resistor sets the conductance at OUT, so the damping follows the ratio of two rppd resistors and stays near 60 deg of phase margin at every corner, where a peaking capacitor across Rf would overdamp the slow corners. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. This bootstrap is what lets a single gain stage reach the bandwidth. A bias block takes a 10 uA bench current and holds a replica of the amplifier at 5/12 of its current in unity feedback, whose output REF is the dark level of OUT and the ADC reference. A second replica sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor. In the high range the open gate's own coupling from the branch node to OUT, in series with Cf_l, is the only feedback capacitance across the 25 kOhm.
+A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. A shunt of rppd and MIM from OUT to VSS damps the loop. Above a few megahertz its resistor sets the conductance at OUT, so the damping follows the ratio of two rppd resistors and stays near 60 deg of phase margin at every corner, where a peaking capacitor across Rf would overdamp the slow corners. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. This bootstrap is what lets a single gain stage reach the bandwidth. REF, the dark level of OUT and the ADC reference, comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, closed through a replica photodiode of 3.1 kOhm rppd and 0.2 pF MIM in the bias block and switched with RANGE. A ripple on VDD moves OUT through the photodiode capacitance and the loop's response, and REF follows it the same way, so the ripple cancels in OUT - REF, the difference that the ADC converts. A bias block takes a 10 uA bench current, filters the load bias of each amplifier on its own, and holds a replica of the input stage that sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor. In the high range the open gate's own coupling from the branch node to OUT, in series with Cf_l, is the only feedback capacitance across the 25 kOhm.
 
 ```
                  VDD
@@ -21,9 +21,9 @@ A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and th
              rhigh  +--[hold, BOOT_DIS]
                 |                |
                VGB            ANODE o (PD_A)
-        bias: IBIAS -> VBN, VBNF; replica amplifier -> REF;
-              second replica -> VBC -> divider -> replica follower -> VGB;
-              clamp replica -> VCL
+        bias: IBIAS -> VBN, VBNR, VBNF; cascode replica -> VBC -> divider
+              -> replica follower -> VGB; clamp replica -> VCL
+        replica loop: amplifier + feedback, input on RS + CR (bias) -> REF
 ```
 
 The ports of the top level, coolbeam_frontend in spice/coolbeam_frontend.spice, are given in the following table.

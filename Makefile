@@ -107,7 +107,9 @@ link: netlists $(GDS)
 	@test -s doc/link_runs.txt
 
 # pictures of the leaf schematics; xschem writes SVG without a display and
-# ImageMagick turns it into PNG on white
+# ImageMagick turns it into PNG on white. ImageMagick's own SVG reader gives
+# up at about 400 shapes ("vector graphics nested too deeply"), which the
+# bias sheet nearly reaches, so it draws no junction dots.
 schematic-pictures: $(CELLS:%=doc/%_schematic.png)
 
 doc/%_schematic.png: cells/%.sch

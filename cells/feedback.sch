@@ -48,9 +48,9 @@ N -340 -50 -340 -80 {lab=vdd}
 N -340 -80 -340 -110 {lab=vdd}
 N -340 50 -340 80 {lab=vss}
 N -340 80 -340 120 {lab=vss}
-C {sg13g2_pr/rppd.sym} 150 -200 0 1 {name=RF w=0.5u l=50.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -85 -260 2 1 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -200 -260 0 0 {name=CL model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 150 -200 0 1 {name=RF w=0.5u l=50.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
+C {sg13g2_pr/rppd.sym} -85 -260 2 1 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
+C {sg13g2_pr/cap_cmim.sym} -200 -260 0 0 {name=CL model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X text_size_5=0 text_layer_5=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 295 -230 0 0 {name=MS l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=11.4p as=12.9p pd=64.56u ps=75.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -360 -50 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u

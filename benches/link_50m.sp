@@ -18,8 +18,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out_diffusion) v(ref_diffusion) v(out_drift) v(ref_drift)
 
-* two pattern periods; the first is dropped by the measurement
-tran 100p 5.08u 0 200p
+* two pattern periods and the 3 ns latency window; the first period is dropped
+tran 100p 5.085u 0 200p
 let eye_diffusion = v(out_diffusion) - v(ref_diffusion)
 let eye_drift     = v(out_drift) - v(ref_drift)
 wrdata link_diffusion.txt eye_diffusion

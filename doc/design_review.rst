@@ -217,20 +217,20 @@ The core as it landed with three blocks drawn was simulated again with short dec
      - Printed at every corner and watched. It is 0.46 to 0.51 with the output shunt.
      - ac_high (boot_ratio)
    * - R35
-     - A ripple on VDD reaches OUT - REF at -24 dB at 1 MHz and +7.4 dB near the high range's bandwidth, because OUT and REF follow the supply through loops of different speed. A ripple at the ADC clock's 100 MHz then reaches every sample as a fixed error.
+     - A ripple on VDD reached OUT - REF at -23.8 dB at 1 MHz and +9.0 dB at 90 MHz at tt with all four blocks drawn, because IN sits one Vsg under VDD, so OUT follows the supply through the photodiode capacitance and the loop's response, while the old diode-connected replica held REF flat. A ripple at the ADC clock's 100 MHz then reached every sample as a fixed error.
      - risks integration
-     - Open. The supply-rejection bench and its rows (at most -20 dB up to 1 MHz and 0 dB up to 1 GHz) come with the next step of the plan, before the range detector, which compares OUT with a level taken from REF.
-     - none yet
+     - REF now comes from a replica of the whole input loop: second instances of the amplifier and of the feedback network, switched with RANGE, closed through a replica photodiode in the bias block (RS, about 3.1 kOhm, in series with CR, 0.2 pF) and biased from a VBN filter of their own. The attempts are note 24 of doc/failures.rst. Figures are in section 9 of the datasheet.
+     - psrr (psrr_high_low_frequency, psrr_high, psrr_low_low_frequency, psrr_low), psrr_tran (ripple_error_high, ripple_error_low), loop_ref and loop_ref_low (pm_reference, pm_reference_low), at every corner
    * - R36
      - Each analog configuration listed bias with no layout, so signoff held its row open as met on the schematic.
      - minor
      - The bias block is drawn (layout/bias.tcl) with replicas that repeat the amplifier's fingers and dummies at their ends, every analog configuration names all four layouts, and signoff/bias.toml holds pm_reference on the drawn core.
      - signoff/amplifier.toml, follower.toml, feedback.toml, bias.toml
    * - R37
-     - The layout scripts defined their drawing helpers in three dialects.
+     - The layout scripts defined their drawing helpers in three dialects, and the leaf schematics were parts lists joined by net labels, with no wires.
      - minor
-     - One file of primitives, layout/primitives.tcl, is sourced by every script. The follower and feedback scripts gave the same GDS before and after (KLayout XOR).
-     - make layouts, DRC and LVS in every analog configuration
+     - One file of primitives, layout/primitives.tcl, is sourced by every script. The follower and feedback scripts gave the same GDS before and after (KLayout XOR). The four leaves are redrawn as wired schematics with the signal flowing from left to right and the supplies at the top and bottom. Each sheet was netlisted before and after with xschem, and the two netlists hold the same lines in the same order except the sch_path comment. A picture of each sheet is in doc/ (make schematic-pictures).
+     - make layouts and make netlists, DRC and LVS in every analog configuration
    * - R43
      - With light, the photocurrent leaves the follower through the anode and IN falls with the amplifier's finite gain, so at ss_cold the reverse bias fell from 0.262 V in the dark to 0.249 V at 6 uA and 0.233 V at 30 uA.
      - risks a row

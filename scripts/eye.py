@@ -6,8 +6,8 @@
 Each record holds ``time`` and one real signal (the bench writes
 ``v(out)-v(ref)``), from time 0 to at least the end of the second pattern
 period.  The first period is dropped.  Every bit k of the second period is
-sampled at k T + phase by linear interpolation, for 200 phases over [0, T).
-At each phase the opening is
+sampled at k T + phase by linear interpolation, for 200 phases over one bit
+from the latency (0 unless --latency is given).  At each phase the opening is
 
     (lowest one - highest zero) / (mean of the ones - mean of the zeros)
 
@@ -15,9 +15,12 @@ so a clean eye reads 1 and a closed eye reads below 0.  The phase with the
 largest opening is reported.  A signal whose ones are not above its zeros on
 average is refused, because OUT rises with light.
 
-Usage: eye.py PATTERN RECORD NAME [RECORD NAME ...]
+Usage: eye.py PATTERN RECORD NAME [RECORD NAME ...] [--latency SECONDS]
 
-Prints NAME_opening, NAME_phase_ns and NAME_swing_mv for each record.
+Prints NAME_opening, NAME_phase_ns (from the start of the bit at the light
+source) and NAME_swing_mv for each record.  The latency is the front end's
+delay allowed before the window; it must be under one bit, so that a record
+a whole bit late still reads wrong bits.
 """
 
 import argparse
@@ -53,13 +56,16 @@ def _best_phase(opening):
     return int((starts[widest] + stops[widest]) // 2)
 
 
-def measure_eye(pattern, path):
+def measure_eye(pattern, path, latency=0.0):
     """Return (opening, phase in s, mean swing in V) of the record at ``path``."""
     if pattern.periods < 2:
         raise MeasurementError(
             "%s: pattern holds %d period, the eye needs 2 (the first is dropped)"
             % (pattern.path, pattern.periods))
     period = 1.0 / pattern.rate
+    if not 0.0 <= latency < period:
+        raise MeasurementError("latency %g s is not within [0, one bit of %g s)"
+                               % (latency, period))
 
     # record
     record = read_record(path, "time")
@@ -72,14 +78,14 @@ def measure_eye(pattern, path):
     if time[0] > START_TOLERANCE * period:
         raise MeasurementError("%s: record starts at %g s, the pattern starts at 0 s"
                                % (path, time[0]))
-    end = 2 * LENGTH * period
+    end = 2 * LENGTH * period + latency
     if time[-1] < end * (1.0 - END_TOLERANCE):
         raise MeasurementError(
             "%s: record ends at %g s, before the end of the second pattern period at %g s "
             "(truncated run?)" % (path, time[-1], end))
 
     # samples of the second period, one row per bit
-    phases = np.arange(PHASES) * (period / PHASES)
+    phases = latency + np.arange(PHASES) * (period / PHASES)
     starts = (LENGTH + np.arange(LENGTH)) * period
     samples = np.interp(starts[:, None] + phases[None, :], time, signal)
     ones = samples[pattern.bits == 1]
@@ -100,12 +106,12 @@ def measure_eye(pattern, path):
     return float(opening[best]), float(phases[best]), float(swing[best])
 
 
-def measure_eyes(pattern_path, pairs):
+def measure_eyes(pattern_path, pairs, latency=0.0):
     """Figures of every (record, name) pair against one pattern file."""
     pattern = read_pattern(pattern_path)
     figures = {}
     for path, name in pairs:
-        opening, phase, swing = measure_eye(pattern, path)
+        opening, phase, swing = measure_eye(pattern, path, latency)
         figures[name + "_opening"] = opening
         figures[name + "_phase_ns"] = phase * 1e9
         figures[name + "_swing_mv"] = swing * 1e3
@@ -118,6 +124,8 @@ def main(argv=None):
     parser.add_argument("pattern", help="pattern file written by prbs.py")
     parser.add_argument("pairs", nargs="+", metavar="RECORD NAME",
                         help="wrdata record (time and one signal) and its figure name")
+    parser.add_argument("--latency", type=float, default=0.0,
+                        help="front-end delay in s before the one-bit window, under one bit")
     args = parser.parse_args(argv)
     if len(args.pairs) % 2:
         parser.error("records and names must come in pairs (RECORD NAME ...)")
@@ -128,7 +136,7 @@ def main(argv=None):
             parser.error("name %r is not a word of letters, digits and underscores" % name)
     if len(set(names)) != len(names):
         parser.error("every record needs its own name")
-    return run(parser.prog, lambda: measure_eyes(args.pattern, pairs))
+    return run(parser.prog, lambda: measure_eyes(args.pattern, pairs, args.latency))
 
 
 if __name__ == "__main__":

@@ -135,6 +135,23 @@ def test_delay_moves_the_phase_only(tmp_path, pattern, delay):
     assert moved[2] == pytest.approx(base[2], rel=1e-7)
 
 
+def test_latency_moves_the_window(tmp_path, pattern):
+    # an eye centred at 12 ns lies past a window of [0, T) and inside [4 ns, T + 4 ns)
+    base = measure_eye(pattern, str(smooth(tmp_path / "base.txt")))
+    late = str(smooth(tmp_path / "late.txt", 7e-9, stop=STOP + 5e-9))
+    cut = measure_eye(pattern, late)
+    moved = measure_eye(pattern, late, latency=4e-9)
+    assert cut[0] < base[0] - 0.1
+    assert moved[0] == pytest.approx(base[0], abs=1e-7)
+    assert moved[1] == pytest.approx(base[1] + 7e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("latency", [-1e-9, T])
+def test_latency_outside_one_bit_fails(tmp_path, pattern, latency):
+    with pytest.raises(MeasurementError, match="latency"):
+        measure_eye(pattern, str(smooth(tmp_path / "r.txt")), latency=latency)
+
+
 def test_closed_eye_is_a_result(tmp_path, pattern):
     # a tail above one bit puts some zeros above some ones
     levels = sequence() + 1.5 * np.roll(sequence(), 1)

@@ -91,6 +91,10 @@ The other targets are given in the following table. None of them runs in CI.
 | make crossings | the crossings of the operating ranges (doc/corners.rst) |
 | make pictures | layout pictures and the transimpedance plot at tt, ss_hot and ff_hot in doc/ |
 | make datasheet | the datasheet's tables from the last `signoff run signoff/coolbeam.toml` |
+| make curves | the datasheet's curves: supply transfer, bandwidth against photodiode capacitance, noise density and the 100 Mb/s eye |
+| make link | the optical-link benches at every corner, with the openings written to doc/link_runs.txt |
+| make schematic-pictures | pictures of the four leaf schematics in doc/ |
+| make patterns | the PRBS7 light patterns of the link benches (benches/link), from scripts/prbs.py |
 
 ## 4 Folders
 
@@ -104,8 +108,8 @@ The repository is laid out as in the following table.
 | rtl | range_ctrl and its d_cosim view |
 | flow | OpenROAD configuration, constraints and the flow script of range_ctrl |
 | model | Verilog-A model, its fit, the model bench and the long sweeps |
-| benches | ngspice decks, the photodiode bench model and the shared testbed; benches/model holds the model's block benches, benches/logic the Icarus benches |
-| scripts | Python measurements (bandwidth, THD, offset), the logic bench script and the pictures and datasheet tables |
+| benches | ngspice decks, the photodiode bench model and the shared testbed; benches/model holds the model's block benches, benches/logic the Icarus benches, benches/link the generated light patterns |
+| scripts | Python measurements (bandwidth, THD, offset, eye opening), the pattern generator, the logic bench script and the pictures and datasheet tables |
 | tests | pytest tests of the measurements and the fit, inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configurations, locked limits and the pending list |
 | crossings | configuration of the crossing corners, run outside CI |

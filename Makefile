@@ -103,8 +103,10 @@ LINK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_low
 link: netlists $(GDS)
 	signoff sim signoff/coolbeam.toml link_50m link_100m --corner $(LINK_CORNERS) -j 4 \
 	  --out build/link > build/link.txt || true
-	grep -h "^link_" build/link.txt > doc/link_runs.txt
-	@test -s doc/link_runs.txt
+	@echo "# written by make link: signoff sim of link_50m and link_100m at every corner," > doc/link_runs.txt
+	@echo "# four blocks extracted, commit $$(git rev-parse --short HEAD), $$(date -u +%F)" >> doc/link_runs.txt
+	grep -h "^link_" build/link.txt >> doc/link_runs.txt
+	@test $$(grep -c "^link_" doc/link_runs.txt) -eq 12 || { echo "make link: not every corner ran" >&2; exit 1; }
 
 # pictures of the leaf schematics; xschem writes SVG without a display and
 # ImageMagick turns it into PNG on white. ImageMagick's own SVG reader gives
@@ -161,7 +163,7 @@ datasheet:
 # Crossings of the operating ranges, run once outside CI
 # -----------------------------------------------------------------------------
 
-CROSSING_BENCHES := ac_high ac_low loop_high loop_low loop_ref headroom linearity startup
+CROSSING_BENCHES := ac_high ac_low loop_high loop_low loop_ref loop_ref_low psrr headroom linearity startup
 
 crossings: netlists layouts cosim
 	@mkdir -p build/crossings

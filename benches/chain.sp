@@ -63,6 +63,13 @@ let off_low  = abs(v(out) - low1_v)
 let off_high = abs(v(out) - high2_v)
 meas tran settled_low  when off_low=0.2m cross=last from=3.9u to=5.9u
 meas tran settled_high when off_high=0.2m cross=last from=8.9u to=10.9u
+* REF switches range with its replica loop, so OUT - REF is timed too
+meas tran ref_low      find v(ref) at=5.95u
+meas tran ref_high     find v(ref) at=10.95u
+let diff_off_low  = abs(v(out) - v(ref) - low1_v + ref_low)
+let diff_off_high = abs(v(out) - v(ref) - high2_v + ref_high)
+meas tran diff_settled_low  when diff_off_low=0.2m cross=last from=3.9u to=5.9u
+meas tran diff_settled_high when diff_off_high=0.2m cross=last from=8.9u to=10.9u
 meas tran ready_low    when v(ready)=half rise=1 from=3.9u
 meas tran ready_high   when v(ready)=half rise=1 from=8.9u
 meas tran ready_drop   when v(ready)=half fall=1 from=3.9u
@@ -81,8 +88,10 @@ let tz_high_kohm          = (high_v - dark_v)/4u/1k
 let tz_low_kohm           = (low2_v - low1_v)/20u/1k
 let switch_settle_low_ns  = (settled_low - to_low)/1n
 let switch_settle_high_ns = (settled_high - to_high)/1n
-let ready_margin_low_ns   = (ready_low - settled_low)/1n
-let ready_margin_high_ns  = (ready_high - settled_high)/1n
+let diff_settle_low_ns    = (diff_settled_low - to_low)/1n
+let diff_settle_high_ns   = (diff_settled_high - to_high)/1n
+let ready_margin_low_ns   = (ready_low - max(settled_low, diff_settled_low))/1n
+let ready_margin_high_ns  = (ready_high - max(settled_high, diff_settled_high))/1n
 let ready_margin_ns       = min(ready_margin_low_ns, ready_margin_high_ns)
 let ready_drop_ns         = (ready_drop - to_low)/1n
 let overload_recovery_us  = (recovered - 12.002u)/1u
@@ -93,5 +102,6 @@ let highest_g_over_vdd_v  = g_over_max
 print tz_high_kohm tz_low_kohm overload_recovery_us lowest_reverse_bias_v lowest_in_v highest_g_v
 print dark_out_v ref_v
 print highest_g_over_vdd_v switch_settle_low_ns switch_settle_high_ns ready_margin_ns ready_drop_ns
+print diff_settle_low_ns diff_settle_high_ns
 .endc
 .end

@@ -7,7 +7,7 @@ coolbeam-frontend datasheet
 
 coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 90 MHz at every corner with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
 
-The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, and a bias block with a replica of the gain stage that sets REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
+The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, a bias block, and a replica of the whole input loop that sets REF, so that a supply ripple reaches OUT and REF alike and cancels in OUT - REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
 
 Every figure below is marked by what produced it:
 
@@ -77,17 +77,25 @@ The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC bench
 
 .. image:: transimpedance.png
 
+The high-range bandwidth against the photodiode's junction capacitance, from 0.25 pF to 2 pF, is plotted below for tt and ss_hot, the slowest corner (bw_photodiode, ``make curves``, extraction). The bandwidth falls from 130 MHz at 0.25 pF to 50 MHz at 2 pF at tt, and from 114 MHz to 42 MHz at ss_hot. The 60 MHz of the bandwidth row holds up to 1.5 pF at tt and up to 1.25 pF at ss_hot.
+
+.. image:: bandwidth_photodiode.png
+
+The input-referred noise density of both ranges at tt is plotted below, at OUT and, for the high range, at OUT - REF as the ADC converts it (noise_high and noise_low, ``make curves``, extraction). The replica loop that drives REF adds its own noise, so the high range's integrated noise from 1 kHz to 60 MHz is 9.7 nA to 12.9 nA at OUT - REF against at most 9.9 nA at OUT (rows noise_high and noise_high_difference).
+
+.. image:: noise_density.png
+
 5 Range switching
 =================
 
-A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.18 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
+A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.17 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
 
-The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 150 ns after the RANGE edge from the low to the high range, and 121 ns after the edge from the high to the low range, with 4 uA of light (clean-clone CI run of commit f961931). The 320 ns of the count are 2.1 times the slower of the two. The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from OUT settling to ready, at zero or more (table in section 4).
+The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 154 ns after the RANGE edge from the low to the high range, and 124 ns after the edge from the high to the low range, with 4 uA of light (signoff run of commit 2d135d8). The 320 ns of the count are 2.1 times the slower of the two. REF switches range with its replica loop, so its step partly cancels OUT's, and OUT - REF settles within 0.2 mV in 129 ns and 96 ns at ss_hot (``signoff sim signoff/coolbeam.toml chain --corner ss_hot``). The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from the later of OUT and OUT - REF settling to ready, at zero or more (table in section 4).
 
 6 Output level and swing
 ========================
 
-OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level from a replica of the gain stage at 5/12 of its current, and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
+OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level of a replica of the whole input loop (section 9), and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
 
 7 Bootstrap disabled
 ====================
@@ -110,15 +118,53 @@ The model's nonlinearity is static, so its THD does not change with frequency, w
 
 .. image:: model_thd.png
 
-9 Behavioural model
-===================
+9 Supply rejection
+==================
+
+IN sits one Vsg under VDD, so a ripple on VDD moves IN, drives a current through the photodiode capacitance and appears at OUT, raised by Rf times that capacitance within the loop's bandwidth. REF therefore comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, switched with RANGE like the main ones, whose input is closed through a replica photodiode in the bias block (3.1 kOhm of rppd in series with 0.2 pF of MIM). The series resistor stands for the follower's output resistance in the path of the real junction. REF follows the supply as OUT does, and the ripple cancels in OUT - REF, the difference that the ADC converts. The replica loop's load bias has a filter of its own, so it does not load the main loop's VBN. Its phase margin is at least 64.9 deg in the high range and 86.3 deg in the low range (rows pm_reference and pm_reference_low), and its current brings the supply power to 2.26 mW at tt.
+
+The psrr bench drives an AC ripple on VDD with the photodiode and the bench current as in the other benches, in the dark and at half scale (3 uA in the high range, 15 uA in the low range), and reads OUT - REF. The least rejection over the corners and both light levels is given in the following table (rows psrr_high_low_frequency, psrr_high, psrr_low_low_frequency and psrr_low, extraction). The diode-connected replica of the earlier core gave 23.8 dB at 1 MHz and -9.0 dB at 90 MHz at tt (doc/failures.rst, note 24).
+
+=====  =====================  =====================  ===========
+Range  Least to 1 MHz (dB)    Least to 1 GHz (dB)    Limit (dB)
+=====  =====================  =====================  ===========
+high   24.95 (ff_hot_low)     8.07 (ff_hot_low)      20 and 0
+low    41.81 (ss_hot)         10.23 (ss_cold)        20 and 0
+=====  =====================  =====================  ===========
+
+A ripple drawn by the ADC's own clock is locked to the sampling instant, so it becomes a fixed error in every sample. The psrr_tran bench puts 5 mV at 100 MHz on VDD, reads OUT - REF at 16 phases of the ripple, each averaged over 10 periods, and gives the largest departure from the mean. It is 0.79 mV to 1.55 mV in the high range and 0.33 mV to 0.60 mV in the low range over the corners (rows ripple_error_high and ripple_error_low, extraction). The transfer from VDD to OUT - REF in the dark at tt, ss_hot and ff_hot is plotted below (psrr, ``make curves``, extraction).
+
+.. image:: psrr.png
+
+10 Optical link
+===============
+
+For short optical links the high range takes a PRBS7 photocurrent between 0.5 uA and 5.5 uA with 1 ns edges, written as a PWL source by scripts/prbs.py (seed 90), at 50 Mb/s and 100 Mb/s. Each bench runs two periods of the pattern with the diffusion share at 0.3 and at 0, and scripts/eye.py drops the first period. It samples every bit of the second period over one bit that starts 3 ns after the light edge, about the high range's group delay, and gives the opening at the best phase as (lowest one - highest zero) over the mean swing. The openings at every corner are given in the following table (``make link``, doc/link_runs.txt, extraction). CI runs the two benches at tt (rows eye_50m_diffusion to eye_100m_drift).
+
+============  ====================  ==================  =====================  ===================
+Corner        50 Mb/s, share 0.3    50 Mb/s, share 0    100 Mb/s, share 0.3    100 Mb/s, share 0
+============  ====================  ==================  =====================  ===================
+tt            0.779                 0.986               0.785                  0.976
+ss_cold       0.778                 0.985               0.763                  0.973
+ss_hot        0.773                 0.982               0.788                  0.955
+ff_cold       0.784                 0.990               0.776                  0.986
+ff_hot        0.782                 0.988               0.790                  0.984
+ff_hot_low    0.780                 0.987               0.785                  0.973
+============  ====================  ==================  =====================  ===================
+
+The diffusion tail of the photodiode, not the front end, sets most of the closure. With the drift path alone the eye stays above 0.95 at 100 Mb/s at every corner, while a diffusion share of 0.3 closes it to about 0.78 at both rates, because the slow share settles over many bits at its 5 MHz pole. The eye at 100 Mb/s at tt is plotted below (link_100m, ``make curves``, extraction).
+
+.. image:: eye_100m.png
+
+11 Behavioural model
+====================
 
 model/coolbeam_frontend.va is a Verilog-A model for OpenVAF with the pins of coolbeam_frontend. Each range has a midband transimpedance, two poles and a polynomial up to the cubic term under a soft output ceiling, RANGE blends the two ranges, and REF is the dark level. The model bench fits its parameters from transistor block benches at the corner where it runs (amplifier open-loop response, input admittance with the bootstrap, and the DC transfer) and compares its bandwidth with the transistors on the ac_high and ac_low set-up. The rows model_bw_high and model_bw_low hold the error within 10% at tt (section 4, source model and extraction). The model has no noise, no bootstrap-off mode and no dependence on supply or temperature (doc/model.rst).
 
-10 Layout
-=========
+12 Layout and schematics
+========================
 
-The amplifier, the follower, the feedback network and the bias block are drawn by Magic Tcl scripts with the kit's device generators, which share one file of drawing primitives (layout/primitives.tcl), and pass DRC and LVS in every CI run. The replicas in the bias block repeat the finger width, length and orientation of the amplifier's devices, with a dummy finger at each end. range_ctrl goes through the stock OpenROAD flow with no routing violation and positive slack at both corners with a 5% derate (doc/flow.rst). The pictures below are made by scripts/layout_png.py (make pictures).
+The amplifier, the follower, the feedback network and the bias block are drawn by Magic Tcl scripts with the kit's device generators, which share one file of drawing primitives (layout/primitives.tcl), and pass DRC and LVS in every CI run. The replica loop is a second instance of the drawn amplifier and feedback network, so it carries their extracted parasitics exactly. The cascode replica in the bias block repeats the finger width, length and orientation of the amplifier's devices, with a dummy finger at each end. range_ctrl goes through the stock OpenROAD flow with no routing violation and positive slack at both corners with a 5% derate (doc/flow.rst). The pictures below are made by scripts/layout_png.py (make pictures).
 
 .. image:: amplifier_layout.png
 
@@ -127,3 +173,13 @@ The amplifier, the follower, the feedback network and the bias block are drawn b
 .. image:: feedback_layout.png
 
 .. image:: bias_layout.png
+
+The four leaves are xschem schematics with the signal flowing from left to right, pictured below (make schematic-pictures).
+
+.. image:: amplifier_schematic.png
+
+.. image:: feedback_schematic.png
+
+.. image:: follower_schematic.png
+
+.. image:: bias_schematic.png

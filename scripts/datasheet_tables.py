@@ -110,8 +110,9 @@ def table(title, lines):
 # topic tables, by row name; the rest go by locked or own
 TOPICS = [
     ("Range switching is given in the following table. ready_margin is the time from "
-     "OUT settling within 0.2 mV to ready, the worse of the two directions.",
-     ["switch_settle_low", "switch_settle_high", "ready_drop", "ready_margin"]),
+     "OUT and OUT - REF settling within 0.2 mV to ready, the worse of the two directions.",
+     ["switch_settle_low", "switch_settle_high", "switch_settle_difference_low",
+      "switch_settle_difference_high", "ready_drop", "ready_margin"]),
     ("The output levels are given in the following table. The high range swings 150 mV "
      "above the dark level at full scale (6 uA), the low range 75 mV (30 uA).",
      ["dark_level", "reference_level", "cascode_swing", "offset_high", "offset_low"]),

@@ -20,6 +20,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from records import MeasurementError, read_record  # noqa: E402
@@ -157,6 +158,9 @@ def main():
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.picture)
+
+    # a palette of 64 colours keeps the eye's many traces small
+    Image.open(args.picture).convert("RGB").quantize(64).save(args.picture, optimize=True)
     return 0
 
 

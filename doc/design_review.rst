@@ -190,7 +190,7 @@ Two margins stay negative on the schematic, and neither is a row of the specific
 6 Findings on the landed core
 =============================
 
-The core as it landed with three blocks drawn was simulated again with short decks outside the project, and section 11 of the plan was read against it. Each case below was shown again with the project's own benches, and the last column names the bench or run that covers it now. The figures are from ``signoff run signoff/coolbeam.toml`` in the clean-clone CI run of commit f961931, with all four blocks drawn and extracted.
+The core as it landed with three blocks drawn was simulated again with short decks outside the project, and section 11 of the plan was read against it. Each case below was shown again with the project's own benches, and the last column names the bench or run that covers it now. The figures are from ``signoff run signoff/coolbeam.toml`` in the clean-clone CI run of commit f961931, with all four blocks drawn and extracted, except those of R35 and R37, which come from ``signoff run signoff/coolbeam.toml`` of commit 2d135d8.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ The core as it landed with three blocks drawn was simulated again with short dec
    * - R35
      - A ripple on VDD reached OUT - REF at -23.8 dB at 1 MHz and +9.0 dB at 90 MHz at tt with all four blocks drawn, because IN sits one Vsg under VDD, so OUT follows the supply through the photodiode capacitance and the loop's response, while the old diode-connected replica held REF flat. A ripple at the ADC clock's 100 MHz then reached every sample as a fixed error.
      - risks integration
-     - REF now comes from a replica of the whole input loop: second instances of the amplifier and of the feedback network, switched with RANGE, closed through a replica photodiode in the bias block (RS, about 3.1 kOhm, in series with CR, 0.2 pF) and biased from a VBN filter of their own. The attempts are note 24 of doc/failures.rst. Figures are in section 9 of the datasheet.
+     - REF now comes from a replica of the whole input loop: second instances of the amplifier and of the feedback network, switched with RANGE, closed through a replica photodiode in the bias block (RS, about 3.1 kOhm, in series with CR, 0.2 pF) and biased from a VBN filter of their own. The attempts are note 24 of doc/failures.rst. The least rejection over the corners is 24.95 dB up to 1 MHz and 8.07 dB up to 1 GHz in the high range (ff_hot_low), 41.8 dB and 10.2 dB in the low range, and 5 mV of ripple at 100 MHz leaves at most 1.55 mV of fixed error in OUT - REF (section 9 of the datasheet). The replica loop's margin is at least 64.9 deg, and pm_high stays at 58.7 deg at ff_hot.
      - psrr (psrr_high_low_frequency, psrr_high, psrr_low_low_frequency, psrr_low), psrr_tran (ripple_error_high, ripple_error_low), loop_ref and loop_ref_low (pm_reference, pm_reference_low), at every corner
    * - R36
      - Each analog configuration listed bias with no layout, so signoff held its row open as met on the schematic.

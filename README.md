@@ -45,27 +45,29 @@ The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range
 
 The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). All four blocks (amplifier, follower, feedback network and bias) are drawn in Magic (layout/) and simulated as extracted netlists in every transistor run, the 30-sample mismatch run of the offset rows included. signoff still labels the figures of signoff/coolbeam.toml "met on the schematic", because the testbed drives RANGE and BOOT_DIS through the kit's sg13g2_inv_1, which it simulates from its SPICE netlist. The inverter is a pin driver of the testbench, not part of the IP.
 
-In the clean-clone CI run of commit f961931 on 2026-12-23, `signoff run` ended in SIGNOFF PASS on every configuration, and signoff/coolbeam.toml had all 37 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
+In `signoff run signoff/coolbeam.toml` of commit 2d135d8 on 2026-12-23, signoff/coolbeam.toml ended in SIGNOFF PASS with all 42 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| High-range bandwidth (bw_high, bw_high_stretch) | at least 60 MHz, stretch 90 MHz | 94.7 MHz | ss_hot |
-| Low-range bandwidth (bw_low) | at least 150 MHz | 189.2 MHz | ss_hot |
-| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.9 dBc | ss_hot |
+| High-range bandwidth (bw_high, bw_high_stretch) | at least 60 MHz, stretch 90 MHz | 94.5 MHz | ss_hot |
+| Low-range bandwidth (bw_low) | at least 150 MHz | 189.0 MHz | ss_hot |
+| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.8 dBc | ss_hot |
 | Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 9.9 nA | ff_hot |
-| Phase margin, high and low range | at least 55 deg | 58.4 deg, 70.8 deg | ff_hot |
-| High-range peaking (project's own) | at most 1 dB | 0.55 dB | ff_hot |
-| Dark offset, 30 samples | within 15 mV | 4.77 mV | tt |
-| Power (and the project's budget) | at most 4 mW (2.5 mW) | 1.76 mW | tt |
+| Phase margin, high and low range | at least 55 deg | 58.7 deg, 70.9 deg | ff_hot |
+| High-range peaking (project's own) | at most 1 dB | 0.53 dB | ff_hot |
+| Dark offset, 30 samples | within 15 mV | 4.12 mV | tt |
+| Power (and the project's budget) | at most 4 mW (2.5 mW) | 2.26 mW | tt |
 | Reverse bias in the dark, at 6 uA and at 30 uA | at least 0.25 V | 0.280 V, 0.267 V, 0.251 V | ss_cold |
-| Replica phase margin (pm_reference) | at least 55 deg | 88.3 deg | ff_hot |
-| Model bandwidth error, high and low range | within 10 % | +1.26 %, +2.27 % | tt |
+| Replica loop phase margin, high and low range | at least 55 deg | 64.9 deg, 86.3 deg | ff_hot |
+| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, high range (project's own) | at least 20 dB and 0 dB | 24.95 dB, 8.07 dB | ff_hot_low |
+| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, low range (project's own) | at least 20 dB and 0 dB | 41.8 dB, 10.2 dB | ss_hot, ss_cold |
+| Model bandwidth error, high and low range | within 10 % | +1.35 %, +2.32 % | tt |
 | range_ctrl bench failures and reset unknowns | 0 | 0, 0 | RTL |
 | range_ctrl slack at slow and fast corners, 5 % derate | at least 0 ns | 0.617 ns, 0.229 ns | routed |
 | Detailed-route violations | 0 | 0 | routed |
-| ready after OUT settles (project's own) | at least 0 ns | 170 ns | ss_hot |
+| ready after OUT settles (project's own) | at least 0 ns | 166 ns | ss_hot |
 
-The high-range phase margin runs from 58.4 deg (ff_hot) to 65.8 deg (ss_cold), and the anode follows the cathode at 0.46 to 0.51 at 10 MHz. The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted, and each ended in SIGNOFF PASS in the same run. signoff/pending lists every open row with its figure and reason, and CI prints it. It is empty.
+The high-range phase margin runs from 58.7 deg (ff_hot) to 66.0 deg (ss_cold), and the anode follows the cathode at 0.46 to 0.51 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 1.55 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.976 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.785 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open row with its figure and reason, and CI prints it. It is empty.
 
 ## 3 Use
 

@@ -73,7 +73,7 @@ The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40
 
 .. include:: datasheet_rows.rst
 
-The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC benches with the bootstrap on and held, is plotted below (extraction, ``make pictures``).
+The pictures and curves of this datasheet were made at commit 2d135d8 by ``make pictures`` and ``make curves``, each from the bench named beside it. The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC benches with the bootstrap on and held, is plotted below (extraction, ``make pictures``).
 
 .. image:: transimpedance.png
 

@@ -45,7 +45,7 @@ The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range
 
 The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). All four blocks (amplifier, follower, feedback network and bias) are drawn in Magic (layout/) and simulated as extracted netlists in every transistor run, the 30-sample mismatch run of the offset rows included. signoff still labels the figures of signoff/coolbeam.toml "met on the schematic", because the testbed drives RANGE and BOOT_DIS through the kit's sg13g2_inv_1, which it simulates from its SPICE netlist. The inverter is a pin driver of the testbench, not part of the IP.
 
-In `signoff run signoff/coolbeam.toml` of commit 2d135d8 on 2026-12-23, signoff/coolbeam.toml ended in SIGNOFF PASS with all 42 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table.
+In the clean-clone CI run of commit dceb9c4 on 2026-12-23, `signoff run` ended in SIGNOFF PASS on every configuration, and signoff/coolbeam.toml had all 42 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table. The whole `signoff run signoff/coolbeam.toml` of commit 2d135d8, from which the datasheet's prose and curves were written, gave the same figures.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, lay
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit f961931 on 8 cores with an empty HOME took 710 s of wall time on 2026-12-23 (the target is 30 minutes).
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit dceb9c4 on 8 cores with an empty HOME took 1312 s of wall time on 2026-12-23 (the target is 30 minutes). The link benches at tt take the longest single runs, about 9 minutes for 50 Mb/s; their every-corner runs are the make link target.
 
 The other targets are given in the following table. None of them runs in CI.
 

@@ -132,6 +132,8 @@ high   24.95 (ff_hot_low)     8.07 (ff_hot_low)      20 and 0
 low    41.81 (ss_hot)         10.23 (ss_cold)        20 and 0
 =====  =====================  =====================  ===========
 
+The replica photodiode is matched to the 0.5 pF junction of the bench photodiode, so the cancellation holds for that capacitance only. The psrr deck of the CI run at tt, with the bench junction set by alter, gave a least high-range rejection up to 1 GHz of 1.9 dB at 0.25 pF, -1.9 dB at 1 pF and -7.7 dB at 2 pF, and up to 1 MHz of 29.8 dB, 21.8 dB and 16.2 dB. A photodiode other than 0.5 pF needs CR and RS sized again to its bootstrapped capacitance.
+
 A ripple drawn by the ADC's own clock is locked to the sampling instant, so it becomes a fixed error in every sample. The psrr_tran bench puts 5 mV at 100 MHz on VDD, reads OUT - REF at 16 phases of the ripple, each averaged over 10 periods, and gives the largest departure from the mean. It is 0.79 mV to 1.55 mV in the high range and 0.33 mV to 0.60 mV in the low range over the corners (rows ripple_error_high and ripple_error_low, extraction). The transfer from VDD to OUT - REF in the dark at tt, ss_hot and ff_hot is plotted below (psrr, ``make curves``, extraction).
 
 .. image:: psrr.png

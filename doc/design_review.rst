@@ -236,3 +236,8 @@ The core as it landed with three blocks drawn was simulated again with short dec
      - risks a row
      - The anode divider went from 16 of 100 units to 2 of 19, after the attempts of note 22 of doc/failures.rst. At ss_cold the reverse bias is 0.280 V dark, 0.267 V at 6 uA and 0.251 V at 30 uA, with 4.3 mV of sink margin.
      - headroom (reverse_bias_full_high, reverse_bias_full_low, reverse_bias, sink_saturation)
+   * - R44
+     - The replica photodiode (RS and CR) is matched to the 0.5 pF bench junction. With the junction set to 1 pF or 2 pF by alter in the psrr deck at tt, the least high-range rejection up to 1 GHz fell to -1.9 dB and -7.7 dB, and up to 1 MHz to 21.8 dB and 16.2 dB.
+     - limits the application
+     - Stated in section 9 of the datasheet. The rows hold for the 0.5 pF photodiode of the specification, and another photodiode needs CR and RS sized again.
+     - psrr at every corner with 0.5 pF; the other capacitances by hand at tt only

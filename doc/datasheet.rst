@@ -7,12 +7,12 @@ coolbeam-frontend datasheet
 
 coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 90 MHz at every corner with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
 
-The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, a bias block, and a replica of the whole input loop that sets REF, so that a supply ripple reaches OUT and REF alike and cancels in OUT - REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready while OUT settles after a change.
+The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, a bias block, and a replica of the whole input loop that sets REF, so that a supply ripple reaches OUT and REF alike and cancels in OUT - REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready for a fixed count after each change.
 
 Every figure below is marked by what produced it:
 
 * extraction: all four blocks (amplifier, follower, feedback network and bias) extracted from their layouts;
-* schematic: every block as a schematic with junction areas and estimated wire loads (the 30-sample mismatch run of the offset rows);
+* schematic: every block as a schematic with junction areas and estimated wire loads;
 * model: the Verilog-A model, model/coolbeam_frontend.va, with parameters fitted from transistor block benches;
 * RTL or routed layout: range_ctrl in Icarus, or after the OpenROAD flow.
 
@@ -46,7 +46,7 @@ range_req     input      requested range, asynchronous to clk
 boot_dis_req  input      requested bootstrap hold, asynchronous to clk
 range         output     to RANGE, 1 after reset
 boot_dis      output     to BOOT_DIS, 0 after reset
-ready         output     1 while OUT is settled; the ADC discards samples otherwise
+ready         output     1 once the count after a change has run (section 5); the ADC discards samples otherwise
 ============  =========  =====================================================
 
 3 Operating conditions
@@ -54,17 +54,17 @@ ready         output     1 while OUT is settled; the ADC discards samples otherw
 
 The operating conditions are given in the following table.
 
-====================  ===============================================
+====================  =============================================================================================================================
 Quantity              Range
-====================  ===============================================
+====================  =============================================================================================================================
 Supply                1.08 V to 1.32 V
 Temperature           -40 C to 85 C
-Bench current         10 uA
+Bench current         10 uA. A higher current lowers the reverse bias at slow, cold and 1.08 V; with 11 uA it falls below 0.25 V in the low range at 30 uA.
 Photodiode            0.5 pF junction, 650 nm
 Photocurrent          0 to 6 uA (high range), 0 to 30 uA (low range)
 Load on OUT and REF   1 pF each
 Clock of range_ctrl   100 MHz
-====================  ===============================================
+====================  =============================================================================================================================
 
 The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40 C and 85 C, slow process taking the high-resistance, high-capacitance passives (doc/corners.rst). A sixth corner, ff_hot_low, is fast and hot at 1.08 V. A 30-sample fixed-seed mismatch run at typical gives the offset rows.
 
@@ -90,12 +90,12 @@ The input-referred noise density of both ranges at tt is plotted below, at OUT a
 
 A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.17 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
 
-The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 154 ns after the RANGE edge from the low to the high range, and 124 ns after the edge from the high to the low range, with 4 uA of light (signoff run of commit 2d135d8). The 320 ns of the count are 2.1 times the slower of the two. REF switches range with its replica loop, so its step partly cancels OUT's, and OUT - REF settles within 0.2 mV in 129 ns and 96 ns at ss_hot (``signoff sim signoff/coolbeam.toml chain --corner ss_hot``). The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from the later of OUT and OUT - REF settling to ready, at zero or more (table in section 4).
+The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 154 ns after the RANGE edge from the low to the high range, and 124 ns after the edge from the high to the low range, with 4 uA of light (signoff run of commit 2d135d8). The 320 ns of the count are 2.1 times the slower of the two. The count is sized from a change with 4 uA of light. A change to the low range made with 29 uA of light fails: ready rises before OUT and OUT - REF have settled within 0.2 mV at tt, ss_cold and ss_hot. REF switches range with its replica loop, so its step partly cancels OUT's, and OUT - REF settles within 0.2 mV in 129 ns and 96 ns at ss_hot (``signoff sim signoff/coolbeam.toml chain --corner ss_hot``). The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from the later of OUT and OUT - REF settling to ready, at zero or more (table in section 4).
 
 6 Output level and swing
 ========================
 
-OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level of a replica of the whole input loop (section 9), and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
+OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at the high range's full scale of 6 uA and by 75 mV at the low range's full scale of 30 uA. REF is the dark level of a replica of the whole input loop (section 9), and the ADC converts OUT against it. The difference in the dark is the offset row, which holds within 15 mV untrimmed in a 30-sample mismatch run. The offset figures in section 4 come from that run with the four blocks extracted. The same run of the schematic is not reported. The cascode row states how far above dark OUT plus 150 mV the gain stage keeps its gain at fast, hot and 1.32 V, the corner where the swing is tightest.
 
 7 Bootstrap disabled
 ====================

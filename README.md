@@ -39,7 +39,7 @@ The ports of the top level, coolbeam_frontend in spice/coolbeam_frontend.spice, 
 | RANGE | input | 1 selects 25 kOhm, 0 selects 2.5 kOhm |
 | BOOT_DIS | input | 1 holds the follower gate at VGB |
 
-The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range and bootstrap requests to the 100 MHz ADC clock, drives RANGE and BOOT_DIS, and withholds ready for 32 clock periods after each change, while OUT settles. A Verilog-A model, model/coolbeam_frontend.va, takes its parameters from transistor block benches and runs the long THD and dynamic-range sweeps.
+The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range and bootstrap requests to the 100 MHz ADC clock, drives RANGE and BOOT_DIS, and withholds ready for 32 clock periods after each change. The count is sized from a change with 4 uA of light. A change to the low range made with 29 uA of light fails: ready rises before OUT and OUT - REF have settled within 0.2 mV at tt, ss_cold and ss_hot. A Verilog-A model, model/coolbeam_frontend.va, takes its parameters from transistor block benches and runs the long THD and dynamic-range sweeps.
 
 ## 2 Results
 
@@ -55,7 +55,7 @@ In the clean-clone CI run of commit dceb9c4 on 2026-12-23, `signoff run` ended i
 | Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 9.9 nA | ff_hot |
 | Phase margin, high and low range | at least 55 deg | 58.7 deg, 70.9 deg | ff_hot |
 | High-range peaking (project's own) | at most 1 dB | 0.53 dB | ff_hot |
-| Dark offset, 30 samples | within 15 mV | 4.12 mV | tt |
+| Dark offset, 30 samples, blocks extracted (the run of the schematic is not reported) | within 15 mV | 4.12 mV | tt |
 | Power (and the project's budget) | at most 4 mW (2.5 mW) | 2.26 mW | tt |
 | Reverse bias in the dark, at 6 uA and at 30 uA | at least 0.25 V | 0.280 V, 0.267 V, 0.251 V | ss_cold |
 | Replica loop phase margin, high and low range | at least 55 deg | 64.9 deg, 86.3 deg | ff_hot |
@@ -65,7 +65,7 @@ In the clean-clone CI run of commit dceb9c4 on 2026-12-23, `signoff run` ended i
 | range_ctrl bench failures and reset unknowns | 0 | 0, 0 | RTL |
 | range_ctrl slack at slow and fast corners, 5 % derate | at least 0 ns | 0.617 ns, 0.229 ns | routed |
 | Detailed-route violations | 0 | 0 | routed |
-| ready after OUT settles (project's own) | at least 0 ns | 166 ns | ss_hot |
+| ready after OUT settles, range change with 4 uA (project's own) | at least 0 ns | 166 ns | ss_hot |
 
 The high-range phase margin runs from 58.7 deg (ff_hot) to 66.0 deg (ss_cold), and the anode follows the cathode at 0.46 to 0.51 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 1.55 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.976 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.785 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open row with its figure and reason, and CI prints it. It is empty.
 

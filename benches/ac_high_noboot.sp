@@ -4,5 +4,10 @@
 .include $ROOT/benches/testbed.spice
 
 .param range_n=0 boot_dis_n=0
+
+.control
+set gate_probe
+.endc
+
 .include $ROOT/benches/ac.spice
 .end

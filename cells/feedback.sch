@@ -9,8 +9,12 @@ T {25 kOhm
 high-range resistor} 190 -208 0 0 0.2 0.2 {}
 T {low branch, 25k in parallel
 gives 2.5k plus 1/gm1} 30 -282 0 0 0.2 0.2 {}
-T {Cf_l about 140 fF, alone in the low range
-since there is no Cf_h} -420 -218 0 0 0.2 0.2 {}
+T {Cf_l about 140 fF across Rl,
+low-range peaking} -420 -218 0 0 0.2 0.2 {}
+T {Cf_h at the MIM.a minimum, about 2 fF,
+beside 9 fF from the open switch. The
+output shunt damps the high range, so
+a larger Cf_h only costs bandwidth} -280 -200 0 0 0.2 0.2 {}
 T {NMOS half, carries at the
 slow corners; L above minimum
 for a lower threshold} 265 -154 0 0 0.2 0.2 {}
@@ -22,7 +26,12 @@ N -520 -420 635 -420 {lab=vdd}
 N -520 120 635 120 {lab=vss}
 N -520 -230 -200 -230 {lab=in}
 N -200 -230 -85 -230 {lab=in}
-N -85 -230 150 -230 {lab=in}
+N -85 -230 30 -230 {lab=in}
+N 30 -230 150 -230 {lab=in}
+N 30 -230 30 -130 {lab=in}
+N 90 -130 120 -130 {lab=out}
+N 120 -130 120 -170 {lab=out}
+N 120 -170 150 -170 {lab=out}
 N -200 -290 -85 -290 {lab=br}
 N -85 -290 315 -290 {lab=br}
 N 315 -290 315 -260 {lab=br}
@@ -49,6 +58,7 @@ N -340 -80 -340 -110 {lab=vdd}
 N -340 50 -340 80 {lab=vss}
 N -340 80 -340 120 {lab=vss}
 C {sg13g2_pr/rppd.sym} 150 -200 0 1 {name=RF w=0.5u l=50.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
+C {sg13g2_pr/cap_cmim.sym} 60 -130 3 0 {name=CH model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X text_size_5=0 text_layer_5=0}
 C {sg13g2_pr/rppd.sym} -85 -260 2 1 {name=RL w=1u l=11.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
 C {sg13g2_pr/cap_cmim.sym} -200 -260 0 0 {name=CL model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X text_size_5=0 text_layer_5=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 295 -230 0 0 {name=MS l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X ad=11.4p as=12.9p pd=64.56u ps=75.16u

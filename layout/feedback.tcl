@@ -18,10 +18,13 @@ set rl_l        11.8
 set rl_segments 1
 set rl_dummies  0
 
-# no Cf_h plate: the amplifier's output shunt damps the high range, and the
-# br-out coupling of the open switch is its feedback capacitance
 set cl_w        9.5
 set cl_l        9.5
+
+# Cf_h at the MIM.a minimum, under the generator's 2 um floor, because the
+# output shunt does the damping and every fF here costs bandwidth
+set ch_w        1.15
+set ch_l        1.15
 
 set ms_w        60.0
 set ms_ng       12
@@ -178,6 +181,22 @@ set cl [move_device CL [expr {$x_rl - 1.2 - $cl_size}] [expr {$br_y + 1.4}]]
 set inset [expr {0.8 + $top_pad / 2}]
 
 # -----------------------------------------------------------------------------
+# Capacitor CH above the heads of RF
+# -----------------------------------------------------------------------------
+
+# Bottom plate (Metal5) on out, straight above its head, top plate on in.
+# The plate contact must fill the plate: with the generator's 0.2 um inset
+# it is too narrow for one Vmim and its 0.36 um enclosure, and no cut is
+# written (MIM.h).
+set ch [device CH cap_cmim 0 0 w $ch_w l $ch_l wmin $ch_w lmin $ch_l cap_surround 0]
+set ch_half [expr {([lindex $ch 2] - [lindex $ch 0]) / 2.0}]
+set ch_x [lindex $rf_out 0]
+set ch_y [on_grid [expr {[lindex $rf 3] + 1.4}]]
+set ch [move_device CH [expr {$ch_x - $ch_half}] [expr {$ch_y - $ch_half}]]
+set ch_y [between [lindex $ch 1] [lindex $ch 3]]
+set ch_x [between [lindex $ch 0] [lindex $ch 2]]
+
+# -----------------------------------------------------------------------------
 # in
 # -----------------------------------------------------------------------------
 
@@ -193,6 +212,12 @@ foreach head [list $rl_in $rf_in] {
 }
 track m3 $pad_size $x_cl_in $in_y {*}$rf_in
 
+# up beside CH and across on TopMetal1 as wide as its plate contact
+lassign $rf_in x_rf_in
+track m3 $pad_size {*}$rf_in $x_rf_in $ch_y
+stack $x_rf_in $ch_y 3 6
+track m6 $top_pad $x_rf_in $ch_y $ch_x $ch_y
+
 # -----------------------------------------------------------------------------
 # out
 # -----------------------------------------------------------------------------
@@ -203,7 +228,8 @@ set out_y [expr {$yc - $off}]
 set br_strap_y [expr {$yc + $off}]
 
 landing {*}$rf_out
-stack {*}$rf_out 1 2
+stack {*}$rf_out 1 5
+track m5 $pad_size {*}$rf_out $ch_x $ch_y
 track m2 $strap {*}$rf_out $x_out [lindex $rf_out 1]
 track m2 $strap $x_out [lindex $rf_out 1] $x_out $out_y
 

@@ -58,19 +58,13 @@ def test_unread_line_fails():
 # -----------------------------------------------------------------------------
 # Feedback network as drawn and as schematic
 # -----------------------------------------------------------------------------
-# Listed misses until the 25 kOhm gets its cap_cmim (signoff/pending).
 
-MISS = pytest.mark.xfail(strict=True, reason="no cap_cmim across the 25 kOhm yet")
-
-
-@MISS
 def test_schematic_has_one_peaking_capacitor_per_range():
     path = os.path.join(ROOT, "build", "cells", "feedback.spice")
     with open(path) as handle:
         check_ranges(peaking_report(handle.read()))
 
 
-@MISS
 def test_extracted_has_one_peaking_capacitor_per_range(tmp_path):
     subprocess.run(["signoff", "extract", "signoff/feedback.toml", "feedback", "--to", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True, text=True, timeout=300)

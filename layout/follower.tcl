@@ -14,9 +14,12 @@ set size(m4)  {w 30   l 0.13  ng 6}
 set size(m5)  {w 400  l 0.5   ng 40}
 set size(rf)  {w 0.5  l 50}
 set size(cf)  {w 20   l 20}
-set size(mh)  {w 4    l 0.13  ng 2}
-set size(mdp) {w 2    l 0.13  ng 1}
+set size(mhp) {w 16   l 0.13  ng 4}
+set size(mhn) {w 16   l 0.5   ng 4}
+set size(mdp) {w 1    l 10    ng 1}
 set size(mdn) {w 1    l 0.13  ng 1}
+set size(mbp) {w 2    l 0.13  ng 1}
+set size(mbn) {w 1    l 0.13  ng 1}
 
 # -----------------------------------------------------------------------------
 # Spacing and wire widths (um)
@@ -31,6 +34,8 @@ set supply   0.8
 set channel  0.8
 set via_pad  0.5
 set via_cut  0.3
+set line_gap   0.7
+set riser_room 0.4
 
 # Resistor segments in series, an even number so that both ends are at the top
 set segments(rh) 10
@@ -184,9 +189,12 @@ snap internal
 
 make_mos m4  sg13_lv_nmos {top}   $cover(m4)
 make_mos m5  sg13_lv_nmos {right} $cover(m5)
-make_mos mh  sg13_lv_pmos {bottom}
+make_mos mhp sg13_lv_pmos {bottom}
+make_mos mhn sg13_lv_nmos {bottom}
 make_mos mdp sg13_lv_pmos {bottom}
 make_mos mdn sg13_lv_nmos {top}
+make_mos mbp sg13_lv_pmos {bottom}
+make_mos mbn sg13_lv_nmos {top}
 make_res rh  rhigh
 make_res rf  rppd
 make_cap cc
@@ -195,31 +203,45 @@ make_cap cf
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# Left to right: RH, the hold column (MH over MDP over MDN), M4 over M5, the
-# M5 gate line and RF, with the supply rails below and a routing channel
-# above. CC lies over RH and the hold column and CF over M5 and RF, so all
-# routing under them stays on Metal1 to Metal4. Their Metal5 connections are
-# kept off the MIM: the g stack sits between the plates, the CF tie in the
-# plate margin and the bnf stack right of CF.
+# Left to right: RH, M4 over M5, the M5 gate line and RF, with the supply
+# rails below and a routing channel above. The hold row sits on M5 right of
+# M4: the switch (MHP beside MHN), then the hold inverter (MBP over MBN) and
+# the driver (MDP over MDN), with the holdb and hold lines running below it.
+# CC lies over RH and CF over M5 and RF, so all routing under them stays on
+# Metal1 to Metal4. Their Metal5 connections are kept off the MIM: the g
+# stack sits between the plates, the CF tie in the plate margin and the bnf
+# stack right of CF.
 
 set rail_y [expr {$rail / 2.0}]
 set base   [expr {$rail + $rail_gap}]
-set column [expr {max($dev(mh,halfx), $dev(mdp,halfx), $dev(mdn,halfx))}]
 
 set dev(rh,x)  $dev(rh,halfx)
 set dev(rh,y)  [expr {$base + $dev(rh,halfy)}]
 
-set dev(mh,x)  [expr {2 * $dev(rh,halfx) + $gap + $column}]
-set dev(mdp,x) $dev(mh,x)
-set dev(mdn,x) $dev(mh,x)
-set dev(mdn,y) [expr {$base + $dev(mdn,halfy)}]
-set dev(mdp,y) [expr {$dev(mdn,y) + $dev(mdn,halfy) + $gap + $dev(mdp,halfy)}]
-set dev(mh,y)  [expr {$dev(mdp,y) + $dev(mdp,halfy) + $gap + $dev(mh,halfy)}]
-
-set dev(m5,x)  [expr {$dev(mh,x) + $column + $gap + $dev(m5,halfx)}]
+set dev(m5,x)  [expr {2 * $dev(rh,halfx) + $gap + $dev(m5,halfx)}]
 set dev(m5,y)  [expr {$base + $dev(m5,halfy)}]
 set dev(m4,x)  [expr {$dev(m5,x) - $dev(m5,halfx) + $dev(m4,halfx)}]
 set dev(m4,y)  [expr {$dev(m5,y) + $dev(m5,halfy) + $gap + $dev(m4,halfy)}]
+
+# hold row, its gate lines between the M5 ring and the row
+set holdb_y  [expr {$dev(m5,y) + $dev(m5,ringy) + 0.6}]
+set hold_y   [expr {$holdb_y + $line_gap}]
+set row      [expr {$hold_y + 0.4}]
+set column_b [expr {max($dev(mbp,halfx), $dev(mbn,halfx))}]
+set column_d [expr {max($dev(mdp,halfx), $dev(mdn,halfx))}]
+
+set dev(mhp,x) [expr {$dev(m4,x) + $dev(m4,halfx) + $gap + $dev(mhp,halfx)}]
+set dev(mhn,x) [expr {$dev(mhp,x) + $dev(mhp,halfx) + $gap + $dev(mhn,halfx)}]
+set dev(mbn,x) [expr {$dev(mhn,x) + $dev(mhn,halfx) + $gap + $riser_room + $column_b}]
+set dev(mbp,x) $dev(mbn,x)
+set dev(mdn,x) [expr {$dev(mbn,x) + $column_b + $gap + $column_d}]
+set dev(mdp,x) $dev(mdn,x)
+foreach name {mhp mhn mbn mdn} {
+    set dev($name,y) [expr {$row + $dev($name,halfy)}]
+}
+foreach {pmos nmos} {mbp mbn mdp mdn} {
+    set dev($pmos,y) [expr {$dev($nmos,y) + $dev($nmos,halfy) + $gap + $dev($pmos,halfy)}]
+}
 
 set gate_x     [expr {$dev(m5,x) + $dev(m5,halfx) + 0.2}]
 set dev(rf,x)  [expr {$gate_x + $gap + $dev(rf,halfx)}]
@@ -227,7 +249,7 @@ set dev(rf,y)  [expr {$base + $dev(rf,halfy)}]
 set tie_x      [expr {$dev(rf,x) + $dev(rf,ringx) + 0.1}]
 
 set top 0
-foreach name {rh mh m4 rf} {
+foreach name {rh m4 rf mhp mhn mbp mdp} {
     set top [expr {max($top, $dev($name,y) + $dev($name,halfy))}]
 }
 set g_y      [expr {$top + 0.5}]
@@ -244,7 +266,7 @@ set bnf_x    [expr {max($dev(rf,x) + $dev(rf,halfx), $dev(cf,x) + $dev(cf,halfx)
 set left     [expr {min(0, $dev(cc,x) - $dev(cc,halfx))}]
 set right    [expr {$bnf_x + 0.82}]
 
-foreach name {rh mh mdp mdn m4 m5 rf cc cf} {
+foreach name {rh m4 m5 rf mhp mhn mbp mbn mdp mdn cc cf} {
     place_cell $dev($name,cell) $dev($name,x) $dev($name,y)
 }
 
@@ -308,63 +330,106 @@ stack $x4 $g_y 1 5 $via_pad $via_cut 1
 track m5 0.5 $dev(cc,x) $g_y $x4 $g_y
 
 # -----------------------------------------------------------------------------
-# Hold column, MH over the MDP and MDN driver
+# Hold switch, MHP beside MHN
 # -----------------------------------------------------------------------------
 
-set xh $dev(mh,x)
-set yh $dev(mh,y)
-set sh $dev(mh,stripe)
-set vdd_x [expr {$xh - $column + 0.2}]
+# Drains (odd stripes) climb to the g line. The sources (even stripes) join
+# along the bottom and reach vgb through one riser at the MHP edge, which
+# keeps vgb wiring away from g.
+foreach name {mhp mhn} {
+    set x $dev($name,x)
+    set y $dev($name,y)
+    set s $dev($name,stripe)
+    strap $name 1 [expr {$y + $s - 0.45}] [expr {$y + $s - 0.15}]
+    strap $name 0 [expr {$y - $s + 0.15}] [expr {$y - $s + 0.45}]
+    set drain_x($name) [stripe $name 1]
+    track m2 $wire $drain_x($name) [expr {$y + $s - 0.3}] $drain_x($name) $g_y
+    set source_x($name) [stripe $name 0]
+    stack $source_x($name) [expr {$y - $s + 0.3}] 2 3 $via_pad $via_cut 1
+}
+track m2 $wire $x4 $g_y $drain_x(mhn) $g_y
+set source_y [expr {$dev(mhp,y) - $dev(mhp,stripe) + 0.3}]
+track m3 $wire $source_x(mhp) $source_y $source_x(mhn) $source_y
+track m3 $wire $source_x(mhp) $source_y $source_x(mhp) $vgb_y
+set vgb_x $source_x(mhp)
 
-# MH drain (middle stripe) to g, sources (outer stripes) to vgb
-strap mh 1 [expr {$yh + $sh - 0.45}] [expr {$yh + $sh - 0.15}]
-track m2 $wire $xh [expr {$yh + $sh - 0.3}] $xh $g_y
-strap mh 0 [expr {$yh - $sh + 0.15}] [expr {$yh - $sh + 0.45}]
-set vgb_x [stripe mh 0]
-stack $vgb_x [expr {$yh - $sh + 0.3}] 2 3 $via_pad $via_cut 1
-track m3 $wire $vgb_x [expr {$yh - $sh + 0.3}] $vgb_x $vgb_y
+# The MHP well is tied to vgb, so the PMOS has no body effect
+set ring_x [ring_via [expr {$dev(mhp,x) - $dev(mhp,ringx)}] $source_y left]
+track m2 0.6 $ring_x $source_y $source_x(mhp) $source_y
 
-# holdb from the MH gate to the MDP and MDN drains
-set hold_x [stripe mdp 1]
-set hold_y [expr {$yh - $dev(mh,ringy) - 0.4}]
-bar m1 $wire $xh $hold_y [expr {$yh - $dev(mh,gate)}]
-stack $xh $hold_y 1 2 $via_pad $via_cut 1
-track m2 $wire $xh $hold_y $hold_x $hold_y
-track m2 0.26 $hold_x $hold_y $hold_x [expr {$dev(mdn,y) - 0.1}]
-foreach name {mdp mdn} {
-    stripe_via [stripe $name 1] $dev($name,y)
+# MHN ring down to the M5 ring
+foreach side {-1 1} {
+    bar m1 $wire [expr {$dev(mhn,x) + $side * $dev(mhn,ringx)}] [expr {$dev(m5,y) + $dev(m5,ringy) - 0.08}] [expr {$dev(mhn,y) - $dev(mhn,ringy) + 0.3}]
 }
 
-# boot_dis joins the MDP and MDN gates
-set boot_y1 [expr {$dev(mdn,y) + $dev(mdn,gate)}]
-set boot_y2 [expr {$dev(mdp,y) - $dev(mdp,gate)}]
-bar m1 $wire $xh $boot_y1 $boot_y2
-set boot_y [expr {($boot_y1 + $boot_y2) / 2.0}]
+# Gates leave through the open bottom of the rings to their lines
+foreach {name line_y} [list mhp $holdb_y mhn $hold_y] {
+    bar m1 $wire $dev($name,x) $line_y [expr {$dev($name,y) - $dev($name,gate)}]
+    stack $dev($name,x) $line_y 1 2 $via_pad $via_cut 1
+}
 
-# The unused gate pads of the single-finger devices are below the Metal1
-# minimum area, so widen them
-rect m1 [expr {$xh - 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) - 0.08}] [expr {$xh + 0.3}] [expr {$dev(mdp,y) + $dev(mdp,gate) + 0.08}]
-rect m1 [expr {$xh - 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) - 0.08}] [expr {$xh + 0.3}] [expr {$dev(mdn,y) - $dev(mdn,gate) + 0.08}]
+# -----------------------------------------------------------------------------
+# Hold inverter (MBP over MBN) and driver (MDP over MDN)
+# -----------------------------------------------------------------------------
 
-# MDP source to the vdd riser, MDN source to the vss rail
-set source_x [stripe mdp 0]
-stripe_via $source_x $dev(mdp,y)
-track m2 $wire $vdd_x $dev(mdp,y) $source_x $dev(mdp,y)
-stack $vdd_x $dev(mdp,y) 2 3 $via_pad $via_cut 1
-set source_x [stripe mdn 0]
-stripe_via $source_x $dev(mdn,y)
-track m2 0.26 $source_x [expr {$dev(mdn,y) + 0.1}] $source_x $rail_y
+# Sources and rings on the outer side of each column, outputs on the inner
+# stripe. A vdd riser on Metal3 drops from each PMOS ring to the rail.
+foreach {pmos nmos side} {mbp mbn -1 mdp mdn 1} {
+    set x $dev($nmos,x)
+    set source [expr {$side < 0 ? 0 : 1}]
+    set output [expr {1 - $source}]
+    set riser_x($pmos) [expr {$x + $side * ($dev($pmos,halfx) + 0.5)}]
 
-# MH and MDP rings to vdd, MDN ring to vss
-set ring_y [expr {$yh + $sh - 0.3}]
-set ring_x [ring_via [expr {$xh - $dev(mh,ringx)}] $ring_y left]
-track m2 $wire $vdd_x $ring_y $ring_x $ring_y
-stack $vdd_x $ring_y 2 3 $via_pad $via_cut 1
-ring_via [expr {$xh - $dev(mdp,ringx)}] $dev(mdp,y) left
-bar m3 0.4 $vdd_x $rail_y [expr {$yh + $sh}]
-set ring_y [ring_via $xh [expr {$dev(mdn,y) - $dev(mdn,ringy)}] down]
-track m1 $wire $xh $ring_y $xh $rail_y
-stack $xh $rail_y 1 2 $via_pad $via_cut 1
+    # output joins both drains, stepping across at the PMOS where the
+    # stripes differ
+    set output_x($pmos) [stripe $nmos $output]
+    stripe_via $output_x($pmos) $dev($nmos,y)
+    stripe_via [stripe $pmos $output] $dev($pmos,y)
+    track m2 0.26 $output_x($pmos) $dev($nmos,y) $output_x($pmos) $dev($pmos,y)
+    track m2 0.26 $output_x($pmos) $dev($pmos,y) [stripe $pmos $output] $dev($pmos,y)
+
+    # input joins both gates
+    set gate_y1 [expr {$dev($nmos,y) + $dev($nmos,gate)}]
+    set gate_y2 [expr {$dev($pmos,y) - $dev($pmos,gate)}]
+    bar m1 $wire $x $gate_y1 $gate_y2
+    set input_y($pmos) [expr {($gate_y1 + $gate_y2) / 2.0}]
+
+    # The unused gate pads of the single-finger devices are below the
+    # Metal1 minimum area, so widen them
+    rect m1 [expr {$x - 0.3}] [expr {$dev($pmos,y) + $dev($pmos,gate) - 0.08}] [expr {$x + 0.3}] [expr {$dev($pmos,y) + $dev($pmos,gate) + 0.08}]
+    rect m1 [expr {$x - 0.3}] [expr {$dev($nmos,y) - $dev($nmos,gate) - 0.08}] [expr {$x + 0.3}] [expr {$dev($nmos,y) - $dev($nmos,gate) + 0.08}]
+
+    # PMOS source and ring to the riser
+    set direction [expr {$side < 0 ? "left" : "right"}]
+    set y $dev($pmos,y)
+    stripe_via [stripe $pmos $source] $y
+    ring_via [expr {$x + $side * $dev($pmos,ringx)}] $y $direction
+    track m2 $wire [stripe $pmos $source] $y $riser_x($pmos) $y
+    stack $riser_x($pmos) $y 2 3 $via_pad $via_cut 1
+    bar m3 0.4 $riser_x($pmos) $rail_y $y
+
+    # NMOS source to its ring, and the ring down to the M5 ring
+    set y $dev($nmos,y)
+    stripe_via [stripe $nmos $source] $y
+    set ring_x [ring_via [expr {$x + $side * $dev($nmos,ringx)}] $y $direction]
+    track m2 $wire [stripe $nmos $source] $y $ring_x $y
+    bar m1 $wire $x [expr {$dev(m5,y) + $dev(m5,ringy) - 0.08}] [expr {$y - $dev($nmos,ringy) + 0.08}]
+}
+
+# hold from the inverter down to its line and on to the MHN gate
+track m2 0.26 $output_x(mbp) $hold_y $output_x(mbp) $dev(mbn,y)
+track m2 $wire $dev(mhn,x) $hold_y $output_x(mbp) $hold_y
+
+# holdb from the driver to the MHP gate line, and across to the inverter
+# input on Metal3, which steps off the inverter's own output strip
+track m2 0.26 $output_x(mdp) $holdb_y $output_x(mdp) $dev(mdn,y)
+track m2 $wire $dev(mhp,x) $holdb_y $output_x(mdp) $holdb_y
+set step_x [expr {$dev(mbn,x) - 0.6}]
+set y $input_y(mbp)
+track m1 $wire $step_x $y $dev(mbn,x) $y
+stack $step_x $y 1 3 $via_pad $via_cut 1
+stack $output_x(mdp) $y 2 3 $via_pad $via_cut 1
+track m3 $wire $step_x $y $output_x(mdp) $y
 
 # -----------------------------------------------------------------------------
 # Resistors
@@ -422,7 +487,7 @@ terminal in m6 $dev(cc,x) $dev(cc,y) $dev(cc,x) $dev(cc,y) 3 0.15
 terminal anode m2 $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] $x4 [expr {($anode_y1 + $anode_y2) / 2.0}] 4 0.15
 terminal vgb m3 $rh_vgb $vgb_y $rh_vgb $vgb_y 5 0.15
 terminal vbnf m2 $rf_vbnf $rf_top $rf_vbnf $rf_top 6 0.15
-terminal boot_dis m1 $xh $boot_y $xh $boot_y 7 0.15
+terminal boot_dis m1 $dev(mdn,x) $input_y(mdp) $dev(mdn,x) $input_y(mdp) 7 0.15
 
 # -----------------------------------------------------------------------------
 # Write the GDS

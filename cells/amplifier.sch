@@ -16,7 +16,8 @@ T {load, 60 times the 10 uA
 bench diode, 1 um for
 output resistance} -30 210 0 1 0.2 0.2 {}
 T {output shunt, RX loads OUT above a few MHz;
-its damping follows Rf over RX, both rppd} 200 300 0 0 0.2 0.2 {}
+its damping follows Rf over RX, both rppd;
+19 um leaves pm_high 2.8 deg over 55 at ff_hot} 200 300 0 0 0.2 0.2 {}
 N -240 -300 -120 -300 {lab=vdd}
 N -120 -300 20 -300 {lab=vdd}
 N 20 -300 110 -300 {lab=vdd}
@@ -55,7 +56,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=1u w=60u ng=12 m=1 model=sg1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -200 0 0 {name=MCL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=RX w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
+C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=RX w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0 text_layer_3=0}
 C {sg13g2_pr/cap_cmim.sym} 180 270 0 1 {name=CX model=cap_cmim w=30u l=30u m=4 spiceprefix=X text_size_5=0 text_layer_5=0}
 C {lab_pin.sym} -60 -200 0 1 {name=lMCL_b sig_type=std_logic lab=vss}
 C {lab_wire.sym} 20 -60 0 0 {name=ln1 sig_type=std_logic lab=n1}

@@ -15,7 +15,7 @@ set size(M3)  {  5        12       1.0  }
 set size(MCL) {  4         1       0.13 }
 
 #               width  length
-set size(RX)  {  1     15 }
+set size(RX)  {  1     19 }
 
 # CX is split into equal plates, the largest that the generator draws
 #               side  columns  rows

@@ -7,7 +7,7 @@ coolbeam-frontend datasheet
 
 coolbeam-frontend is a transimpedance receiver for an on-chip 650 nm photodiode. It drives the 1 pF input of the microcontroller's ADC directly and gives the ADC its reference level on a second output. Two ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. A source follower drives the photodiode anode with a copy of the input signal, so the junction capacitance is largely removed from the input node, and the high range reaches 90 MHz at every corner with a 0.5 pF photodiode. The IP is built on IHP SG13G2 with sg13_lv devices.
 
-The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, a bias block, and a replica of the whole input loop that sets REF, so that a supply ripple reaches OUT and REF alike and cancels in OUT - REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 58 deg and 66 deg over the corners and no peaking capacitor is needed across the 25 kOhm resistor. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready for a fixed count after each change.
+The analog part is one PMOS-input cascoded gain stage with rppd feedback, the bootstrap follower, a bias block, and a replica of the whole input loop that sets REF, so that a supply ripple reaches OUT and REF alike and cancels in OUT - REF. A shunt of rppd and MIM from OUT to VSS damps the loop, so the phase margin of the high range stays between 57.8 deg and 66.4 deg over the corners. Each range has a cap_cmim peaking capacitor across its resistor. The one across the 25 kOhm, Cf_h, is the kit's smallest MIM (about 2.2 fF), because the product of Rf and Cf_h rises by about 20% at the slow corners, where more capacitance overdamps the loop and costs bandwidth. The range-control logic range_ctrl synchronises the range and bootstrap requests to the ADC clock and withholds ready for a fixed count after each change.
 
 Every figure below is marked by what produced it:
 
@@ -73,15 +73,15 @@ The sign-off corners combine slow and fast process at 1.08 V and 1.32 V with -40
 
 .. include:: datasheet_rows.rst
 
-The pictures and curves of this datasheet were made at commit 2d135d8 by ``make pictures`` and ``make curves``, each from the bench named beside it. The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC benches with the bootstrap on and held, is plotted below (extraction, ``make pictures``).
+The pictures and curves of this datasheet were made at commit 3b135af by ``make pictures`` and ``make curves``, each from the bench named beside it. The transimpedance against frequency at tt, ss_hot and ff_hot, from the AC benches with the bootstrap on and held, is plotted below (extraction, ``make pictures``).
 
 .. image:: transimpedance.png
 
-The high-range bandwidth against the photodiode's junction capacitance, from 0.25 pF to 2 pF, is plotted below for tt and ss_hot, the slowest corner (bw_photodiode, ``make curves``, extraction). The bandwidth falls from 130 MHz at 0.25 pF to 50 MHz at 2 pF at tt, and from 114 MHz to 42 MHz at ss_hot. The 60 MHz of the bandwidth row holds up to 1.5 pF at tt and up to 1.25 pF at ss_hot.
+The high-range bandwidth against the photodiode's junction capacitance, from 0.25 pF to 2 pF, is plotted below for tt and ss_hot, the slowest corner (bw_photodiode, ``make curves``, extraction). The bandwidth falls from 124 MHz at 0.25 pF to 49 MHz at 2 pF at tt, and from 109 MHz to 42 MHz at ss_hot. The 60 MHz of the bandwidth row holds up to 1.5 pF at tt and up to 1 pF at ss_hot, where 1.25 pF gives 58.8 MHz.
 
 .. image:: bandwidth_photodiode.png
 
-The input-referred noise density of both ranges at tt is plotted below, at OUT and, for the high range, at OUT - REF as the ADC converts it (noise_high and noise_low, ``make curves``, extraction). The replica loop that drives REF adds its own noise, so the high range's integrated noise from 1 kHz to 60 MHz is 9.7 nA to 12.9 nA at OUT - REF against at most 9.9 nA at OUT (rows noise_high and noise_high_difference).
+The input-referred noise density of both ranges at tt is plotted below, at OUT and, for the high range, at OUT - REF as the ADC converts it (noise_high and noise_low, ``make curves``, extraction). The replica loop that drives REF adds its own noise, so the high range's integrated noise from 1 kHz to 60 MHz is 9.8 nA to 13.1 nA at OUT - REF against at most 10.1 nA at OUT (rows noise_high and noise_high_difference).
 
 .. image:: noise_density.png
 
@@ -90,7 +90,7 @@ The input-referred noise density of both ranges at tt is plotted below, at OUT a
 
 A range change switches only the low-range branch, so the loop stays closed and OUT moves to its new level as a step of the closed-loop response. range_ctrl passes each request through a two-flop synchroniser, so RANGE follows range_req two to three clock edges after the request. On the edge that changes range or boot_dis, ready falls, and it rises again 32 clock periods (320 ns at 100 MHz) later. Reset is asserted at once and released through a two-flop synchroniser, and it starts the same count, with range at 1 and boot_dis at 0, so ready rises 34 clock periods after rst_n. The count does not cover the analog start-up, which takes up to 1.17 us (startup row, limit 20 us), so rst_n must stay asserted until 20 us after the supply and the bench current are on.
 
-The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 154 ns after the RANGE edge from the low to the high range, and 124 ns after the edge from the high to the low range, with 4 uA of light (signoff run of commit 2d135d8). The 320 ns of the count are 2.1 times the slower of the two. The count is sized from a change with 4 uA of light. A change to the low range made with 29 uA of light fails: ready rises before OUT and OUT - REF have settled within 0.2 mV at tt, ss_cold and ss_hot. REF switches range with its replica loop, so its step partly cancels OUT's, and OUT - REF settles within 0.2 mV in 129 ns and 96 ns at ss_hot (``signoff sim signoff/coolbeam.toml chain --corner ss_hot``). The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from the later of OUT and OUT - REF settling to ready, at zero or more (table in section 4).
+The count comes from the chain bench at ss_hot, the slowest corner, where OUT reached 0.2 mV of its new level 156 ns after the RANGE edge from the low to the high range, and 133 ns after the edge from the high to the low range, with 4 uA of light (signoff run of signoff/coolbeam.toml at commit 3b135af). The 320 ns of the count are 2.0 times the slower of the two. The count is sized from a change with 4 uA of light. A change to the low range made with 29 uA of light fails: ready rises before OUT and OUT - REF have settled within 0.2 mV at tt, ss_cold and ss_hot. REF switches range with its replica loop, so its step partly cancels OUT's, and OUT - REF settles within 0.2 mV in 138 ns and 107 ns at ss_hot (``signoff sim signoff/coolbeam.toml chain --corner ss_hot``). The chain bench runs range_ctrl in Icarus through d_cosim at every corner and holds ready_margin, the time from the later of OUT and OUT - REF settling to ready, at zero or more (table in section 4).
 
 6 Output level and swing
 ========================
@@ -100,7 +100,9 @@ OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at
 7 Bootstrap disabled
 ====================
 
-With BOOT_DIS at 1 the follower's gate is held at its DC level, so the anode no longer follows IN and the whole junction capacitance loads the input. The loop stays stable with more margin, and the bandwidth falls. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there.
+With BOOT_DIS at 1 a transmission gate ties the follower's gate to VGB, its DC level, so the anode no longer follows IN and nearly the whole junction capacitance loads the input. The PMOS of the gate sits in an n-well of its own at VGB, because with its bulk at VDD the body effect would leave it near its threshold at the 0.43 V to 0.59 V it passes. The gate then moves by at most 0.106 of the IN swing at 10 MHz and 0.154 at 60 MHz, both at ss_cold (rows hold_gate_10m and hold_gate_60m, limit 0.2, section 4). Most of that residue is VGB itself, which follows IN through Cc against its 2.4 pF decoupling. The anode moves by 0.12 to 0.16 of IN at 10 MHz (boot_ratio of ac_high_noboot), partly because the photocurrent itself leaves through the follower's output resistance.
+
+The loop stays stable with more margin, and the bandwidth falls to 50.0 MHz to 69.3 MHz in the high range and 139.6 MHz to 196.8 MHz in the low range over the corners. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there. The gate is held at its own DC level, so a change of BOOT_DIS causes no DC step. Opening the switch leaves part of its channel charge on the gate, and no bench reads OUT after BOOT_DIS returns to 0, so the ready count is not shown to cover a change of boot_dis.
 
 8 Distortion and dynamic range
 ==============================
@@ -110,31 +112,31 @@ THD at 4 MHz with 6 uA peak-to-peak on a 3 uA mean is the thd_high row (extracti
 =====  ==============  ====================  ==================
 Range  Noise (nA rms)  rms at -40 dBc (uA)   Dynamic range (dB)
 =====  ==============  ====================  ==================
-high   8.7             5.83                  56.5
-low    35.7            48.7                  62.7
+high   8.8             5.83                  56.4
+low    35.8            48.7                  62.7
 =====  ==============  ====================  ==================
 
-The model's nonlinearity is static, so its THD does not change with frequency, while on transistors the high-range THD at full scale is -79.7 dBc at 1 MHz and -60.4 dBc at 10 MHz against the model's -71.9 dBc (doc/model_runs.rst, section 4). The amplitude at -40 dBc lies near the output ceiling, where model and transistors agree within 4 dB. THD against amplitude at 4 MHz is plotted below (model, with transistor points, model/plot_thd.py).
+The model's nonlinearity is static, so its THD does not change with frequency, while on transistors the high-range THD at full scale is -79.6 dBc at 1 MHz and -60.3 dBc at 10 MHz against the model's -71.9 dBc (doc/model_runs.rst, section 4). The amplitude at -40 dBc lies near the output ceiling, where model and transistors agree within 4 dB. THD against amplitude at 4 MHz is plotted below (model, with transistor points, model/plot_thd.py).
 
 .. image:: model_thd.png
 
 9 Supply rejection
 ==================
 
-IN sits one Vsg under VDD, so a ripple on VDD moves IN, drives a current through the photodiode capacitance and appears at OUT, raised by Rf times that capacitance within the loop's bandwidth. REF therefore comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, switched with RANGE like the main ones, whose input is closed through a replica photodiode in the bias block (3.1 kOhm of rppd in series with 0.2 pF of MIM). The series resistor stands for the follower's output resistance in the path of the real junction. REF follows the supply as OUT does, and the ripple cancels in OUT - REF, the difference that the ADC converts. The replica loop's load bias has a filter of its own, so it does not load the main loop's VBN. Its phase margin is at least 64.9 deg in the high range and 86.3 deg in the low range (rows pm_reference and pm_reference_low), and its current brings the supply power to 2.26 mW at tt.
+IN sits one Vsg under VDD, so a ripple on VDD moves IN, drives a current through the photodiode capacitance and appears at OUT, raised by Rf times that capacitance within the loop's bandwidth. REF therefore comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, switched with RANGE like the main ones, whose input is closed through a replica photodiode in the bias block (3.1 kOhm of rppd in series with 0.2 pF of MIM). The series resistor stands for the follower's output resistance in the path of the real junction. REF follows the supply as OUT does, and the ripple cancels in OUT - REF, the difference that the ADC converts. The replica loop's load bias has a filter of its own, so it does not load the main loop's VBN. Its phase margin is at least 63.9 deg in the high range and 85.5 deg in the low range (rows pm_reference and pm_reference_low), and its current brings the supply power to 2.26 mW at tt.
 
 The psrr bench drives an AC ripple on VDD with the photodiode and the bench current as in the other benches, in the dark and at half scale (3 uA in the high range, 15 uA in the low range), and reads OUT - REF. The least rejection over the corners and both light levels is given in the following table (rows psrr_high_low_frequency, psrr_high, psrr_low_low_frequency and psrr_low, extraction). The diode-connected replica of the earlier core gave 23.8 dB at 1 MHz and -9.0 dB at 90 MHz at tt (doc/failures.rst, note 24).
 
 =====  =====================  =====================  ===========
 Range  Least to 1 MHz (dB)    Least to 1 GHz (dB)    Limit (dB)
 =====  =====================  =====================  ===========
-high   24.95 (ff_hot_low)     8.07 (ff_hot_low)      20 and 0
-low    41.81 (ss_hot)         10.23 (ss_cold)        20 and 0
+high   25.20 (ff_hot_low)     2.60 (ff_hot_low)      20 and 0
+low    42.10 (ss_hot)         9.16 (ss_cold)         20 and 0
 =====  =====================  =====================  ===========
 
-The replica photodiode is matched to the 0.5 pF junction of the bench photodiode, so the cancellation holds for that capacitance only. The psrr deck of the CI run at tt, with the bench junction set by alter, gave a least high-range rejection up to 1 GHz of 1.9 dB at 0.25 pF, -1.9 dB at 1 pF and -7.7 dB at 2 pF, and up to 1 MHz of 29.8 dB, 21.8 dB and 16.2 dB. A photodiode other than 0.5 pF needs CR and RS sized again to its bootstrapped capacitance.
+The replica photodiode is matched to the 0.5 pF junction of the bench photodiode, so the cancellation holds for that capacitance only. The psrr deck at tt of commit a836cdf, with the bench junction set by alter, gave a least high-range rejection up to 1 GHz of 1.9 dB at 0.25 pF, -1.9 dB at 1 pF and -7.7 dB at 2 pF, and up to 1 MHz of 29.8 dB, 21.8 dB and 16.2 dB. RS and CR were sized to the input admittance before the hold switch of section 7 added capacitance on the follower gate, and were not sized again, which leaves 2.6 dB of high-range rejection up to 1 GHz at ff_hot_low. A photodiode other than 0.5 pF needs CR and RS sized again to its bootstrapped capacitance.
 
-A ripple drawn by the ADC's own clock is locked to the sampling instant, so it becomes a fixed error in every sample. The psrr_tran bench puts 5 mV at 100 MHz on VDD, reads OUT - REF at 16 phases of the ripple, each averaged over 10 periods, and gives the largest departure from the mean. It is 0.79 mV to 1.55 mV in the high range and 0.33 mV to 0.60 mV in the low range over the corners (rows ripple_error_high and ripple_error_low, extraction). The transfer from VDD to OUT - REF in the dark at tt, ss_hot and ff_hot is plotted below (psrr, ``make curves``, extraction).
+A ripple drawn by the ADC's own clock is locked to the sampling instant, so it becomes a fixed error in every sample. The psrr_tran bench puts 5 mV at 100 MHz on VDD, reads OUT - REF at 16 phases of the ripple, each averaged over 10 periods, and gives the largest departure from the mean. It is 1.60 mV to 3.17 mV in the high range and 0.50 mV to 0.72 mV in the low range over the corners (rows ripple_error_high and ripple_error_low, extraction). The transfer from VDD to OUT - REF in the dark at tt, ss_hot and ff_hot is plotted below (psrr, ``make curves``, extraction).
 
 .. image:: psrr.png
 

@@ -204,12 +204,12 @@ The core as it landed with three blocks drawn was simulated again with short dec
    * - R32, R41
      - The open low branch puts Cf_l in series with the br-OUT coupling across Rf. The drawn network had 10.3 fF there, of which 9.6 fF lies between the interleaved columns of the transmission gate, and it acts as feedback capacitance beside Cf_h. Deleting it from the extracted netlist gave 99.5 MHz instead of 91.3 MHz at tt but 54.7 deg at ff_hot.
      - risks the stretch row
-     - Cf_h, the br-OUT coupling and the resistor's own capacitance were set as one feedback capacitance from pm_high at ff_hot with 2 deg to spare (note 15 of doc/failures.rst). The switch straps moved to Metal3 (10.1 fF). Once the output shunt took over the damping (R33), Cf_h was removed, and the br-OUT coupling is the only feedback capacitance left. pm_high is 58.4 deg at ff_hot and the largest high-range peaking 0.55 dB.
+     - Cf_h, the br-OUT coupling and the resistor's own capacitance were set as one feedback capacitance from pm_high at ff_hot with 2 deg to spare (note 15 of doc/failures.rst). The switch straps moved to Metal3 (10.1 fF). Once the output shunt took over the damping (R33), Cf_h became the kit's smallest MIM (R46). pm_high is 57.8 deg at ff_hot and the largest high-range peaking 0.67 dB.
      - loop_high (pm_high) and ac_high (peaking_high) at every corner
    * - R33
      - Rf and Cf_h both take their high values at the slow corners, so pm_high ran from 59.7 deg at ff_hot to 74.9 deg at ss_cold and the high range from 75.6 MHz (ss_hot) to 101.6 MHz (ff_cold). Capacitance alone reaches about 85 MHz at ss_hot.
      - misses the stretch row
-     - A shunt of 3.9 kOhm rppd and 5.4 pF MIM from OUT to VSS in the amplifier damps the loop by Rf over RX, a ratio of two rppd resistors, so the damping follows the loop's speed. M1 and M3 were then scaled by 1.2. The attempts are note 23 of doc/failures.rst. pm_high runs from 58.4 deg to 65.8 deg, and the high range is 94.7 MHz at its worst corner (ss_hot), with 1.76 mW at tt.
+     - A shunt of 4.9 kOhm rppd and 5.4 pF MIM from OUT to VSS in the amplifier damps the loop by Rf over RX, a ratio of two rppd resistors, so the damping follows the loop's speed. M1 and M3 were then scaled by 1.2. The attempts are notes 23 and 26 of doc/failures.rst. pm_high runs from 57.8 deg to 66.4 deg, and the high range is 91.0 MHz at its worst corner (ss_hot), with 2.26 mW at tt.
      - ac_high (bw_high_stretch), loop_high (pm_high_corners), power (power_budget)
    * - R34
      - The anode follows the cathode at only 0.45 at 10 MHz, because the photocurrent itself flows through the follower's output resistance.
@@ -241,3 +241,13 @@ The core as it landed with three blocks drawn was simulated again with short dec
      - limits the application
      - Stated in section 9 of the datasheet. The rows hold for the 0.5 pF photodiode of the specification, and another photodiode needs CR and RS sized again.
      - psrr at every corner with 0.5 pF; the other capacitances by hand at tt only
+   * - R45
+     - BOOT_DIS left the follower gate following IN at up to 0.86 at 60 MHz, because the PMOS hold passed VGB at its threshold.
+     - blocks a function
+     - Transmission gate, PMOS in a VGB well (note 25).
+     - ac_high_noboot (hold_gate_10m, hold_gate_60m)
+   * - R46
+     - The 25 kOhm had no peaking capacitor of its own.
+     - minor
+     - Cf_h of the smallest MIM, RX 19 um (note 26).
+     - tests/test_feedback_structure.py, loop_high, ac_high

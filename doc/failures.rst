@@ -241,3 +241,61 @@ With REF taken from a diode-connected replica of the gain stage, a ripple on VDD
      - 12 um chosen
 
 A shared VBN lost 3 deg of the main loop's margin because the replica's M3 doubles the gate capacitance on it, which stills the Miller feedback of M3's gate-drain capacitance that the main loop's damping relied on. With a filter of its own the replica leaves the main loop as it was. The series resistor stands for the follower's output resistance in the path of the real junction, so the replica's input admittance turns resistive near the crossover as the photodiode's does. Its lead raised the replica's margin by 8 deg and brought the two supply responses together. The chosen network (RS, about 3.1 kOhm, and CR, 0.2 pF) costs 0.5 mW at tt for the replica's current and raises the noise of OUT - REF in the high range from 9.3 nA to 11.4 nA at tt, against 8.7 nA at OUT alone (noise_high).
+
+25 Bootstrap hold left the follower gate free
+=============================================
+
+With BOOT_DIS at 1 the follower gate still followed IN at 0.28 to 0.48 of its swing at 10 MHz and 0.71 to 0.86 at 60 MHz, worst at ss_cold (ac_high_noboot, four blocks extracted, every corner). The hold switch was one PMOS of 4 um by 0.13 um with its bulk at VDD, passing VGB (0.43 V to 0.59 V). With the body effect its threshold was about its Vsg, so it gave 15 kOhm at tt and 23 kOhm at ss_cold, against 7.8 kOhm for Cc at 60 MHz. The benches with BOOT_DIS at 1 printed only bandwidth, peaking and margin, and the lower bandwidth had been taken as the proof of the hold. ac_high_noboot now reads the gate, and the rows hold_gate_10m and hold_gate_60m hold it at 0.2 or less.
+
+The on-resistance of 1 um of each candidate device, passing the level with 1 mV across it, was taken from a short deck with the kit's corner models. At ss_cold and 0.59 V it was 26.6 kOhm for a PMOS of 0.13 um with its bulk at its source, 99.9 kOhm with its bulk at VDD, and 33.0 kOhm, 60.3 kOhm and 32.3 kOhm for NMOS devices of 0.5 um, 0.3 um and 1 um with their gates at VDD. An NMOS of up to 40 um beside the old PMOS still left 0.20 and 0.55 at ss_cold, because neither device alone passes a level near 0.6 V at 1.08 V and -40 C.
+
+The hold is now a transmission gate of MHP, a PMOS of 16 um by 0.13 um in an n-well of its own tied to VGB, and MHN, an NMOS of 16 um by 0.5 um driven from a second inverter. It gives 0.73 kOhm at ss_cold and 0.21 kOhm at tt. A sweep of the width on the schematic showed that each 4 um on both devices costs about 1 MHz of bw_high and takes about 0.015 off the 60 MHz ratio at ss_cold. 20 um gave 0.140 and 16 um was kept for the bandwidth. The residue is VGB itself, which moves through Cc against its 2.4 pF decoupling by about 0.11 of IN. The gate now follows IN by at most 0.106 at 10 MHz and 0.154 at 60 MHz, both at ss_cold (signoff run of signoff/coolbeam.toml at commit 3b135af).
+
+The switch adds about 20 fF on the gate, which lowers the anode's share of the bootstrap-on signal by about 0.03 and the high range by 4.4 MHz to 5.8 MHz (ac_high, every corner, the feedback network as before). MDP is 10 um long, so holdb rises slowly and MHP turns off while MHN still conducts. Opening the switch still leaves a charge step on the gate, and no bench reads OUT after BOOT_DIS returns to 0 (signoff/pending). The capacitance on the gate also moved the input admittance away from the replica photodiode's (RS and CR, note 24), which was not sized again, and the least high-range supply rejection up to 1 GHz fell from 8.1 dB to 2.6 dB at ff_hot_low (signoff run of signoff/coolbeam.toml at commit 3b135af).
+
+26 No peaking capacitor across the 25 kOhm
+==========================================
+
+Note 23 removed Cf_h when the output shunt took over the damping, so the high range had no peaking capacitor of its own, although every figure held. tests/test_feedback_structure.py now reads the feedback network's schematic and extracted netlists and asks for one cap_cmim across each range's rppd resistor. The attempts below were run with ac_high and loop_high at every corner on the four blocks extracted (``signoff sim``). Attempts 1 to 4 added the capacitor to, or edited the shunt in, a copy of the extracted netlists, attempt 5 used the drawn capacitor, and all five had the old hold on the follower gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 20 20 10
+
+   * - No.
+     - Attempt
+     - bw_high at ss_hot (MHz)
+     - pm_high at ff_hot (deg)
+     - Result
+   * - 1
+     - Cf_h 1.15 um square (about 2.2 fF), RX 15 um
+     - 92.3
+     - 59.9
+     - kept
+   * - 2
+     - Cf_h 2 um, 4 um and 6 um square, RX 15 um
+     - 88.0, 70.0, 48.1
+     - 62.2, 71.4, 84.0
+     - overdamped
+   * - 3
+     - Cf_h 2 um square, RX 20 um, 22 um, 25 um and 30 um
+     - 91.9, 93.0, 94.2, 95.7
+     - 59.0, 58.1, 56.9, 55.5
+     - less bandwidth than 5 at the same margin
+   * - 4
+     - Cf_h 2 um or 3 um square, no shunt
+     - 99.6, 93.3
+     - 46.9, 51.1
+     - under 55 deg
+   * - 5
+     - Cf_h 1.15 um square as drawn, RX 17 um, 18 um and 20 um
+     - 93.7, 94.5, 95.8
+     - 58.6, 57.9, 56.8
+     - before the new hold
+   * - 6
+     - As drawn with the new hold, RX 15 um, 18 um, 19 um and 20 um
+     - 87.7, 90.3, 91.0, 91.6
+     - 60.5, 58.4, 57.8, 57.3
+     - 19 um chosen
+
+Rf and Cf_h both take their high values at the slow corners, so each femtofarad of Cf_h overdamps ss_hot more than it steadies ff_hot, while the shunt's damping follows Rf over RX. At the same margin at ff_hot the smallest MIM keeps about 1.3 MHz more at ss_hot than a 2 um one with the shunt retuned. The kit's generator stops at 2 um, so the script gives it wmin and lmin of 1.15 um (MIM.a, MIM.f) and no contact inset, which MIM.h needs. RX grew from 15 um to 19 um (about 4.9 kOhm) for the bandwidth that Cf_h and the new hold took, and pm_high keeps 2.8 deg over the row at ff_hot (signoff run of signoff/coolbeam.toml at commit 3b135af). The high range is 91.0 MHz at ss_hot, against 94.5 MHz before both changes.

@@ -4,7 +4,7 @@
 
 coolbeam-frontend is a photodiode receiver for a microcontroller. It converts the current of an on-chip 650 nm photodiode into a voltage for the on-chip ADC, whose 1 pF input it drives directly. Two transimpedance ranges, 25 kOhm and 2.5 kOhm, are selected by a pin. The design is on IHP SG13G2 with sg13_lv devices, for 1.08 V to 1.32 V and -40 C to 85 C.
 
-A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. A shunt of rppd and MIM from OUT to VSS damps the loop. Above a few megahertz its resistor sets the conductance at OUT, so the damping follows the ratio of two rppd resistors and stays near 60 deg of phase margin at every corner, where a peaking capacitor across Rf would overdamp the slow corners. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. This bootstrap is what lets a single gain stage reach the bandwidth. REF, the dark level of OUT and the ADC reference, comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, closed through a replica photodiode of 3.1 kOhm rppd and 0.2 pF MIM in the bias block and switched with RANGE. A ripple on VDD moves OUT through the photodiode capacitance and the loop's response, and REF follows it the same way, so the ripple cancels in OUT - REF, the difference that the ADC converts. A bias block takes a 10 uA bench current, filters the load bias of each amplifier on its own, and holds a replica of the input stage that sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor. In the high range the open gate's own coupling from the branch node to OUT, in series with Cf_l, is the only feedback capacitance across the 25 kOhm.
+A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and the ADC load sets its dominant pole. A shunt of rppd and MIM from OUT to VSS damps the loop. Above a few megahertz its resistor sets the conductance at OUT, so the damping follows the ratio of two rppd resistors and stays near 60 deg of phase margin at every corner. Each range has its own cap_cmim peaking capacitor across its resistor. Across the 25 kOhm it is the kit's smallest MIM (Cf_h, about 2.2 fF), because Rf Cf_h rises by about 20% at the slow corners, where every added femtofarad overdamps the loop and costs bandwidth. The photodiode cathode is the amplifier input. An NMOS source follower drives the anode with a copy of the input signal, taken through a MIM coupling capacitor, so the junction capacitance sees little AC voltage and is largely removed from the input node. With BOOT_DIS at 1 a transmission gate ties the follower gate to its DC level VGB. Its PMOS sits in an n-well of its own at VGB, so it has no body effect at the 0.43 V to 0.59 V that it passes. This bootstrap is what lets a single gain stage reach the bandwidth. REF, the dark level of OUT and the ADC reference, comes from a replica of the whole input loop: a second instance of the amplifier and of the feedback network, closed through a replica photodiode of 3.1 kOhm rppd and 0.2 pF MIM in the bias block and switched with RANGE. A ripple on VDD moves OUT through the photodiode capacitance and the loop's response, and REF follows it the same way, so the ripple cancels in OUT - REF, the difference that the ADC converts. A bias block takes a 10 uA bench current, filters the load bias of each amplifier on its own, and holds a replica of the input stage that sets the cascode bias VBC and, through a divider, the anode level. A small NMOS clamp holds IN from below during an overload, against a replica level 0.1 V under the dark input, and carries only a leakage of nanoamperes in normal operation. The low-range branch is switched in by a transmission gate at the output end of its resistor. In the high range the open gate's coupling from the branch node to OUT, in series with Cf_l, also stands across the 25 kOhm beside Cf_h.
 
 ```
                  VDD
@@ -13,7 +13,7 @@ A PMOS-input cascoded common-source amplifier is closed by rppd feedback, and th
         |  amplifier  M1 (PMOS in), M2 (cascode),    |
  IN o---+--> gate     M3 (NMOS load), MCL (clamp),   +---o OUT --> ADC (1 pF)
  (PD_K) |             RX + CX (output shunt)         |
-        |   feedback: 25k  --------------------------+
+        |   feedback: 25k || Cf_h -------------------+
         |             Rl  || Cf_l --[T-gate, RANGE]--+
         |
         +--||-- G --+ follower M4 (NMOS SF), M5 (sink, filtered bias)
@@ -45,29 +45,30 @@ The range-control logic, range_ctrl in rtl/range_ctrl.sv, synchronises the range
 
 The datasheet, doc/datasheet.rst, tabulates every row of signoff/coolbeam.toml at its worst corner with its margin, together with range switching, output levels, the bootstrap-off figures, distortion and dynamic range. Its tables are generated from the whole sign-off run named at their head (make datasheet). All four blocks (amplifier, follower, feedback network and bias) are drawn in Magic (layout/) and simulated as extracted netlists in every transistor run, the 30-sample mismatch run of the offset rows included. signoff still labels the figures of signoff/coolbeam.toml "met on the schematic", because the testbed drives RANGE and BOOT_DIS through the kit's sg13g2_inv_1, which it simulates from its SPICE netlist. The inverter is a pin driver of the testbench, not part of the IP.
 
-In the clean-clone CI run of commit dceb9c4 on 2026-12-23, `signoff run` ended in SIGNOFF PASS on every configuration, and signoff/coolbeam.toml had all 42 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table. The whole `signoff run signoff/coolbeam.toml` of commit 2d135d8, from which the datasheet's prose and curves were written, gave the same figures.
+The signoff run of signoff/coolbeam.toml at commit 3b135af on 2026-12-23 ended in SIGNOFF PASS, with all 44 items of its spec check met at the six corners. The main figures of that run, each at its worst corner, are given in the following table. The datasheet's tables, prose and curves were written from the same commit.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| High-range bandwidth (bw_high, bw_high_stretch) | at least 60 MHz, stretch 90 MHz | 94.5 MHz | ss_hot |
-| Low-range bandwidth (bw_low) | at least 150 MHz | 189.0 MHz | ss_hot |
-| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -63.8 dBc | ss_hot |
-| Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 9.9 nA | ff_hot |
-| Phase margin, high and low range | at least 55 deg | 58.7 deg, 70.9 deg | ff_hot |
-| High-range peaking (project's own) | at most 1 dB | 0.53 dB | ff_hot |
-| Dark offset, 30 samples, blocks extracted (the run of the schematic is not reported) | within 15 mV | 4.12 mV | tt |
+| High-range bandwidth (bw_high, bw_high_stretch) | at least 60 MHz, stretch 90 MHz | 91.0 MHz | ss_hot |
+| Low-range bandwidth (bw_low) | at least 150 MHz | 187.6 MHz | ss_hot |
+| THD, 4 MHz, 6 uA peak-to-peak (thd_high) | at most -40 dBc | -64.1 dBc | ss_hot |
+| Input noise, 1 kHz to 60 MHz (noise_high) | at most 20 nA | 10.1 nA | ff_hot |
+| Phase margin, high and low range | at least 55 deg | 57.8 deg, 69.7 deg | ff_hot |
+| High-range peaking (project's own) | at most 1 dB | 0.67 dB | ff_hot |
+| Follower gate over IN with BOOT_DIS at 1, at 10 MHz and 60 MHz (project's own) | at most 0.2 | 0.106, 0.154 | ss_cold |
+| Dark offset, 30 samples, blocks extracted (the run of the schematic is not reported) | within 15 mV | 4.94 mV | tt |
 | Power (and the project's budget) | at most 4 mW (2.5 mW) | 2.26 mW | tt |
 | Reverse bias in the dark, at 6 uA and at 30 uA | at least 0.25 V | 0.280 V, 0.267 V, 0.251 V | ss_cold |
-| Replica loop phase margin, high and low range | at least 55 deg | 64.9 deg, 86.3 deg | ff_hot |
-| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, high range (project's own) | at least 20 dB and 0 dB | 24.95 dB, 8.07 dB | ff_hot_low |
-| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, low range (project's own) | at least 20 dB and 0 dB | 41.8 dB, 10.2 dB | ss_hot, ss_cold |
-| Model bandwidth error, high and low range | within 10 % | +1.35 %, +2.32 % | tt |
+| Replica loop phase margin, high and low range | at least 55 deg | 63.9 deg, 85.5 deg | ff_hot |
+| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, high range (project's own) | at least 20 dB and 0 dB | 25.2 dB, 2.60 dB | ff_hot_low |
+| Supply rejection into OUT - REF to 1 MHz and to 1 GHz, low range (project's own) | at least 20 dB and 0 dB | 42.1 dB, 9.16 dB | ss_hot, ss_cold |
+| Model bandwidth error, high and low range | within 10 % | +1.33 %, +2.27 % | tt |
 | range_ctrl bench failures and reset unknowns | 0 | 0, 0 | RTL |
 | range_ctrl slack at slow and fast corners, 5 % derate | at least 0 ns | 0.617 ns, 0.229 ns | routed |
 | Detailed-route violations | 0 | 0 | routed |
-| ready after OUT settles, range change with 4 uA (project's own) | at least 0 ns | 166 ns | ss_hot |
+| ready after OUT settles, range change with 4 uA (project's own) | at least 0 ns | 163 ns | ss_hot |
 
-The high-range phase margin runs from 58.7 deg (ff_hot) to 66.0 deg (ss_cold), and the anode follows the cathode at 0.46 to 0.51 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 1.55 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.976 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.785 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open row with its figure and reason, and CI prints it. It is empty.
+The high-range phase margin runs from 57.8 deg (ff_hot) to 66.4 deg (ss_cold), and the anode follows the cathode at 0.42 to 0.47 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 3.17 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.964 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.791 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open item with its figure and reason, and CI prints it. It holds one item, the settling of OUT after BOOT_DIS returns to 0, which no bench reads.
 
 ## 3 Use
 

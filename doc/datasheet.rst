@@ -148,12 +148,12 @@ For short optical links the high range takes a PRBS7 photocurrent between 0.5 uA
 ============  ====================  ==================  =====================  ===================
 Corner        50 Mb/s, share 0.3    50 Mb/s, share 0    100 Mb/s, share 0.3    100 Mb/s, share 0
 ============  ====================  ==================  =====================  ===================
-tt            0.779                 0.986               0.785                  0.976
-ss_cold       0.778                 0.985               0.763                  0.973
-ss_hot        0.773                 0.982               0.788                  0.955
-ff_cold       0.784                 0.990               0.776                  0.986
-ff_hot        0.782                 0.988               0.790                  0.984
-ff_hot_low    0.780                 0.987               0.785                  0.973
+tt            0.780                 0.986               0.791                  0.964
+ss_cold       0.778                 0.985               0.768                  0.968
+ss_hot        0.773                 0.983               0.795                  0.958
+ff_cold       0.784                 0.989               0.784                  0.986
+ff_hot        0.782                 0.987               0.795                  0.975
+ff_hot_low    0.780                 0.986               0.792                  0.962
 ============  ====================  ==================  =====================  ===================
 
 The diffusion tail of the photodiode, not the front end, sets most of the closure. With the drift path alone the eye stays above 0.95 at 100 Mb/s at every corner, while a diffusion share of 0.3 closes it to about 0.78 at both rates, because the slow share settles over many bits at its 5 MHz pole. The eye at 100 Mb/s at tt is plotted below (link_100m, ``make curves``, extraction).

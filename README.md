@@ -82,7 +82,7 @@ The tests, as CI runs them, install the Python packages, build the netlists, lay
 
     make check
 
-`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit dceb9c4 on 8 cores with an empty HOME took 1312 s of wall time on 2026-12-23 (the target is 30 minutes). The link benches at tt take the longest single runs, about 9 minutes for 50 Mb/s; their every-corner runs are the make link target.
+`.ci/run` calls `make check` after installing make where it is missing. A clean-clone CI run of commit 35b5098 on 8 cores with an empty HOME ended in SIGNOFF PASS on every configuration and took 2569 s of wall time on 2026-12-23, over the target of 30 minutes. In that run the headroom, offset, chain and startup benches took 16, 14, 12 and 11 minutes from their first deck to their last record, and the link benches at tt about 9 minutes for 50 Mb/s. The every-corner link runs are the make link target.
 
 The other targets are given in the following table. None of them runs in CI.
 

@@ -43,7 +43,7 @@ Each block's shortest benches were run once, outside CI, at the crossings that t
      - 85 C
      - wcs
 
-The run is ``make crossings``, which calls ``signoff sim crossings/crossings.toml BENCH`` for ac_high, ac_low, loop_high, loop_low, loop_ref, loop_ref_low, psrr, headroom, linearity and startup and writes build/crossings/BENCH.txt. It was made on 2026-12-23 at commit 2d135d8, with all four blocks extracted, and its figures are given in the following table.
+The run is ``make crossings``, which calls ``signoff sim crossings/crossings.toml BENCH`` for ac_high, ac_low, loop_high, loop_low, loop_ref, loop_ref_low, psrr, headroom, linearity and startup and writes build/crossings/BENCH.txt. It was made on 2026-12-23 at commit 2d135d8, with all four blocks extracted, before the hold switch of datasheet section 7 and Cf_h were added, and it was not repeated. Its figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -175,4 +175,4 @@ The run is ``make crossings``, which calls ``signoff sim crossings/crossings.tom
      - 1.30
      - at most 20
 
-Every row holds at every crossing. The sink margin is negative at the three hot crossings, as at ss_hot and ff_hot, because the sink's knee grows with the thermal voltage (doc/failures.rst, note 13). The sink row is stated at ss_cold, where ss_cold_bcs holds 2.4 mV, and the reverse bias at 30 uA there is 0.254 V. The cascode margin at ff_hot_wcs, 8.2 mV, and the high-range transimpedance there, 28.02 kOhm or 2.5% under 28.75 kOhm, are the figures closest to their limits, because the rppd tolerance and its temperature coefficient add at that crossing. The supply rejection keeps at least 8.1 dB up to 1 GHz and 25.0 dB up to 1 MHz at every crossing.
+Every row holds at every crossing. The sink margin is negative at the three hot crossings, as at ss_hot and ff_hot, because the sink's knee grows with the thermal voltage (doc/failures.rst, note 13). The sink row is stated at ss_cold, where ss_cold_bcs holds 2.4 mV, and the reverse bias at 30 uA there is 0.254 V. The cascode margin at ff_hot_wcs, 8.2 mV, and the high-range transimpedance there, 28.02 kOhm or 2.5% under 28.75 kOhm, are the figures closest to their limits, because the rppd tolerance and its temperature coefficient add at that crossing. The supply rejection up to 1 MHz keeps at least 25.0 dB at every crossing. Up to 1 GHz the high range has since fallen to 2.6 dB at ff_hot_low (datasheet section 9).

@@ -102,7 +102,7 @@ OUT sits at the dark level in the dark and rises with photocurrent, by 150 mV at
 
 With BOOT_DIS at 1 a transmission gate ties the follower's gate to VGB, its DC level, so the anode no longer follows IN and nearly the whole junction capacitance loads the input. The PMOS of the gate sits in an n-well of its own at VGB, because with its bulk at VDD the body effect would leave it near its threshold at the 0.43 V to 0.59 V it passes. The gate then moves by at most 0.106 of the IN swing at 10 MHz and 0.154 at 60 MHz, both at ss_cold (rows hold_gate_10m and hold_gate_60m, limit 0.2, section 4). Most of that residue is VGB itself, which follows IN through Cc against its 2.4 pF decoupling. The anode moves by 0.12 to 0.16 of IN at 10 MHz (boot_ratio of ac_high_noboot), partly because the photocurrent itself leaves through the follower's output resistance.
 
-The loop stays stable with more margin, and the bandwidth falls to 50.0 MHz to 69.3 MHz in the high range and 139.6 MHz to 196.8 MHz in the low range over the corners. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there. The gate is held at its own DC level, so a change of BOOT_DIS causes no DC step. Opening the switch leaves part of its channel charge on the gate, and no bench reads OUT after BOOT_DIS returns to 0, so the ready count is not shown to cover a change of boot_dis.
+The loop stays stable with more margin, and the bandwidth falls to 50.0 MHz to 69.3 MHz in the high range and 139.6 MHz to 196.8 MHz in the low range over the corners. The bandwidth, peaking and phase margin of both ranges with the bootstrap disabled are in section 4 and in the plot there. The gate is held at its own DC level, so a change of BOOT_DIS causes no DC step. Opening the switch leaves part of its channel charge on the gate, so after BOOT_DIS returns to 0, ready rises before OUT and OUT - REF have settled within 0.2 mV, at tt, ss_cold, ss_hot and ff_hot with 4 uA of light.
 
 8 Distortion and dynamic range
 ==============================

@@ -251,3 +251,8 @@ The core as it landed with three blocks drawn was simulated again with short dec
      - minor
      - Cf_h of the smallest MIM, RX 19 um (note 26).
      - tests/test_feedback_structure.py, loop_high, ac_high
+   * - R47
+     - Opening the hold leaves channel charge on the follower gate, so after BOOT_DIS returns to 0 ready rises 110 ns to 205 ns before OUT settles within 0.2 mV.
+     - limits the application
+     - Open (signoff/pending, boot_release_settling).
+     - none in the project; a transient of the extracted core outside it

@@ -68,7 +68,7 @@ The signoff run of signoff/coolbeam.toml at commit 3b135af on 2026-12-23 ended i
 | Detailed-route violations | 0 | 0 | routed |
 | ready after OUT settles, range change with 4 uA (project's own) | at least 0 ns | 163 ns | ss_hot |
 
-The high-range phase margin runs from 57.8 deg (ff_hot) to 66.4 deg (ss_cold), and the anode follows the cathode at 0.42 to 0.47 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 3.17 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.964 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.791 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open item with its figure and reason, and CI prints it. It holds one item, the settling of OUT after BOOT_DIS returns to 0, which no bench reads.
+The high-range phase margin runs from 57.8 deg (ff_hot) to 66.4 deg (ss_cold), and the anode follows the cathode at 0.42 to 0.47 at 10 MHz. A 5 mV supply ripple at 100 MHz, sampled at a fixed phase, leaves at most 3.17 mV of error in OUT - REF. A PRBS7 photocurrent of 0.5 uA to 5.5 uA opens the eye to 0.964 of its swing at 100 Mb/s at tt with the drift path alone, and to 0.791 with a diffusion share of 0.3 (datasheet, section 10, for every corner). The analog configurations amplifier, follower, feedback and bias each hold one row on the whole drawn core, with every block extracted. signoff/pending lists every open item with its figure and reason, and CI prints it. It holds one item. After BOOT_DIS returns to 0, ready rises before OUT has settled within 0.2 mV.
 
 ## 3 Use
 
